@@ -1,0 +1,50 @@
+# Double-height template of the vultar cells, in um. Every layout script,
+# the LEF writer and the tests read these values.
+
+namespace eval vultar {
+    variable T
+    array set T {
+        site_width      0.48
+        height          7.56
+        row_height      3.78
+        grid            0.005
+
+        rail_width      0.44
+        vss_low_y       0.0
+        vdd_y           3.78
+        vss_high_y      7.56
+
+        nwell_low       1.75
+        nwell_high      5.81
+        nwell_overhang  0.24
+
+        ptap_half       0.15
+        ntap_half       0.15
+        tap_sd_margin   0.30
+        tap_ring_reach  0.20
+        edge_diff       0.15
+        edge_strip      0.36
+
+        track_x0        0.24
+        track_x         0.48
+        track_y0        0.21
+        track_y         0.42
+
+        npn_origin_y    3.555
+        npn_psd_half_x  3.35
+        npn_psd_low     -3.33
+        npn_psd_high    3.78
+        npn_pitch_x     5.80
+        npn_nx_step     1.85
+        npn_clearance   0.40
+
+        emitter_half    0.35
+        gap_half        0.57
+        plate_half      0.925
+        plate_top       0.77
+        bridge_low      4.565
+        bridge_height   0.40
+        bridge_leg      0.40
+        bridge_space    0.24
+    }
+}
