@@ -1,0 +1,63 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+KLAYOUT  := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+TCLSH    ?= tclsh
+
+CELLS    := vultar_binv_1
+GDS      := $(CELLS:%=build/gds/%.gds)
+NPN      := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds
+LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl
+
+.PHONY: all views lef commit-views test unit signoff pending clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: $(GDS) build/lef/vultar.lef
+
+# NPN13G2 PCELL
+build/npn/npn13G2_nx%.gds: layout/npn13g2.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd nx=$* -rd out=$@ -r layout/npn13g2.py
+
+# CELL LAYOUTS
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(NPN)
+	@mkdir -p $(@D) build/logs
+	@rm -f $@
+	@$(MAGIC) layout/run.tcl cells/$*/$*.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
+	    || { grep -h "layout:" build/logs/$*.magic.log; exit 1; }
+	@grep -h "magic drc:" build/logs/$*.magic.log
+
+# LEF
+build/lef/vultar.lef: $(GDS) lef/write_lef.tcl lef/lefout.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	@mkdir -p $(@D) build/logs
+	@rm -f $@
+	@$(MAGIC) lef/write_lef.tcl $@ $(CELLS) </dev/null >build/logs/lef.magic.log 2>&1 \
+	    || { grep -h "write_lef:" build/logs/lef.magic.log; exit 1; }
+
+lef: build/lef/vultar.lef
+
+# Committed copies of generated views, for the block flow and for [[rebuilt]]
+commit-views: build/lef/vultar.lef
+	cp build/lef/vultar.lef lef/vultar.lef
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: views
+	$(TCLSH) tests/all.tcl
+
+signoff: views
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/    /' signoff/pending
+	signoff run signoff/vultar.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
