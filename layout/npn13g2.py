@@ -38,7 +38,7 @@ if device is None:
 top.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
 top.flatten(True)
 
-# DEVICE SHAPES ARE WRITTEN AS THE PCELL DREW THEM
+# WRITE
 
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 partial = out + ".part.gds"
