@@ -48,13 +48,17 @@ commit-views: build/lef/vultar.lef
 # TESTS AND SIGN-OFF
 test: unit signoff
 
+# Each step leaves its wall time in build/times for reports/ci_times.md
+TIMED = mkdir -p build/times; start=$$(date +%s%N); status=0; $(1) || status=$$?; \
+	echo $$(( ($$(date +%s%N) - start) / 1000000 )) >build/times/$(2).ms; exit $$status
+
 unit: views
-	$(TCLSH) tests/all.tcl
+	@$(call TIMED,$(TCLSH) tests/all.tcl,unit)
 
 signoff: views
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
-	signoff run signoff/vultar.toml
+	@$(call TIMED,signoff run signoff/vultar.toml,signoff)
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,83 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root doc cells figures.tcl]
+
+proc sim_line {corner args} {
+    set values [dict create q1_top_v 0.5 q2_bottom_v 0.01 q1_vce_max_v 1.2 q2_vce_max_v 1.2 \
+        q1_veb_rev_v 0.02 q2_veb_rev_v 0.04 q1_ic_ma 1.0 q2_ic_ma 2.0]
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs $name=$value
+    }
+    return "binv_swing $corner: [join $pairs {, }]"
+}
+
+proc table_for {args} {
+    set results [dict create]
+    foreach corner $figures::corners {
+        dict set results $corner [figures::parse [sim_line $corner {*}$args] binv_swing $corner]
+    }
+    return [figures::table vultar_binv_1 binv_swing $results]
+}
+
+# PARSING
+test parse-1 {one corner's figures are read} -body {
+    set text "row binv_q1_vce, met\n[sim_line typ_1p20V_25C q1_top_v 0.486]\nNot a sign-off."
+    dict get [figures::parse $text binv_swing typ_1p20V_25C] q1_top_v
+} -result 0.486
+
+test parse-2 {a missing corner line fails} -body {
+    figures::parse [sim_line slow_1p08V_125C] binv_swing typ_1p20V_25C
+} -returnCodes error -match glob -result {*no result line*}
+
+test parse-3 {two lines for one corner fail} -body {
+    set line [sim_line typ_1p20V_25C]
+    figures::parse "$line\n$line" binv_swing typ_1p20V_25C
+} -returnCodes error -match glob -result {*two result lines*}
+
+test parse-4 {a garbled value fails} -body {
+    figures::parse [sim_line typ_1p20V_25C q1_top_v 0.4.8] binv_swing typ_1p20V_25C
+} -returnCodes error -match glob -result {*unreadable figure 'q1_top_v=0.4.8'*}
+
+test parse-5 {a missing figure fails} -body {
+    figures::parse "binv_swing typ_1p20V_25C: q1_top_v=0.5" binv_swing typ_1p20V_25C
+} -returnCodes error -match glob -result {*printed no q2_bottom_v*}
+
+test parse-6 {a truncated line fails} -body {
+    figures::parse "binv_swing typ_1p20V_25C: q1_top_v=" binv_swing typ_1p20V_25C
+} -returnCodes error -match glob -result {*unreadable figure*}
+
+# WORST OF Q1 AND Q2
+test table-1 {the larger VCE is taken when Q1 has it} -body {
+    table_for q1_vce_max_v 1.31 q2_vce_max_v 1.22
+} -match glob -result {*- 1.310*- 0.090*}
+
+test table-2 {the larger VCE is taken when Q2 has it} -body {
+    table_for q1_vce_max_v 1.22 q2_vce_max_v 1.31
+} -match glob -result {*- 1.310*- 0.090*}
+
+test table-3 {the larger reverse VEB is taken in either order} -body {
+    list [string match {*- 0.250*} [table_for q1_veb_rev_v 0.25 q2_veb_rev_v 0.05]] \
+        [string match {*- 0.250*} [table_for q1_veb_rev_v 0.05 q2_veb_rev_v 0.25]]
+} -result {1 1}
+
+test table-4 {the margin is taken to BVCEO of 1.4 V} -body {
+    table_for q1_vce_max_v 1.0 q2_vce_max_v 1.0
+} -match glob -result {*- 1.000*- 0.400*}
+
+# MAIN
+test main-1 {a failed simulation leaves no output} -setup {
+    set out [file join $root build tests figures_bad.rst]
+    file mkdir [file dirname $out]
+    file delete -force $out
+} -body {
+    set code [catch {exec tclsh [file join $root doc cells figures.tcl] vultar_binv_1 nobench $out 2>@1} message]
+    list $code [file exists $out] [string match {*figures: signoff sim nobench*} $message]
+} -result {1 0 1}
+
+cleanupTests

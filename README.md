@@ -1,0 +1,66 @@
+# Vultar
+
+Vultar is a library of double-height BiCMOS timing cells for the IHP SG13G2
+kit, made for a radar front-end group's shuttle test chip. The silicon must
+show whether an npn13G2 totem-pole driver beats plain CMOS at 1.2 V, and the
+library supplies a DCO and a time-to-digital converter that stay quiet beside
+the group's LNA.
+
+A vultar cell is two sg13g2_stdcell rows tall (7.56 um) on its own site
+`vultar_dh` (0.48 um wide). VSS runs on Metal1 along both outer edges and VDD
+along the middle, with the kit's widths and positions, so a vultar cell abuts
+kit cells on both sides and shares their rails. Every cell carries its own
+ntap1 and ptap1 strips. The npn13G2 devices come unchanged from the kit's
+KLayout PCell and stand in a column between two MOS regions, one at each cell
+edge. The middle rail is cut over each emitter strip and carried round it on
+Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each gap.
+
+The first cell is `vultar_binv_1`, a full-swing BiCMOS inverter (Q1 emitter
+follower pull-up, Q2 common-emitter pull-down, each with base charge removal,
+and MOS shunts that finish the swing to both rails). Its datasheet is
+`doc/cells/vultar_binv_1.rst`. The other cells, the characterisation, the
+studies, the routed block and the test structures are listed as open items in
+`signoff/pending`.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the project's root:
+
+    make          # builds every view: npn13G2 PCell GDS, cell layouts, LEF
+    make test     # runs the project's tests and the sign-off
+
+`.ci/run` does the same on two cores, after installing the Debian packages it
+needs, and writes `reports/ci_times.md`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` (installed on the machine) | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec rows, rebuilt views and planted faults |
+| Magic 8.3 with the kit's tech file | cell layout (`layout/`, `cells/`) and the LEF writer (`lef/`) |
+| KLayout with the kit's SG13_dev PCells | the npn13G2 PCell GDS (`layout/npn13g2.py`) |
+| ngspice 45 | benches (`benches/`) |
+| tclsh 8.6 with tcltest | the project's tests (`tests/`) |
+
+The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
+
+`signoff run signoff/vultar.toml` is the sign-off. Its last line decides:
+only `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run
+ends with `SIGNOFF OPEN`, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `tech/` | template constants (`template.tcl`) and the site LEF |
+| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script |
+| `cells/CELL/` | layout script, hand-written schematic, Verilog model |
+| `lef/` | the LEF writer and the committed `vultar.lef` |
+| `benches/` | ngspice decks that sign-off runs over the corners |
+| `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
+| `tests/` | tcltest files, `cases/` (inputs written here), `faults/` (planted bugs) |
+| `doc/` | cell datasheets and `design_review.rst` |
+| `reports/` | `ci_times.md` and its generator |
+
+`make commit-views` copies the built LEF over the committed one. Sign-off
+compares the two on every run.
