@@ -62,7 +62,8 @@ proc lefout::parse {path} {
                 }
             }
             END {
-                if {[lindex $words 1] eq "" && $section eq "obs"} {
+                set what [lindex $words 1]
+                if {($section eq "obs" && $what eq "") || ($section eq "pin" && $what eq $pin)} {
                     set section ""
                 }
             }

@@ -1,17 +1,23 @@
-# Runs every tests/*.test file and exits non-zero on any failure.
-package require tcltest 2.5
+# Runs every tests/*.test file in its own tclsh and exits non-zero on any failure.
 
 set here [file dirname [file normalize [info script]]]
-tcltest::configure -testdir $here -singleproc 1 {*}$argv
-
-set failed 0
 set passed 0
-proc tcltest::cleanupTestsHook {} {
-    variable numTests
-    upvar #0 failed failed passed passed
-    incr failed $numTests(Failed)
-    incr passed $numTests(Passed)
+set failed 0
+foreach path [lsort [glob -directory $here *.test]] {
+    set name [file tail $path]
+    set status [catch {exec [info nameofexecutable] $path {*}$argv 2>@1} output]
+    puts $output
+    if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output all total pass skip fail]} {
+        incr passed $pass
+        incr failed $fail
+        if {$skip > 0} {
+            puts "$name: $skip tests were skipped, which counts as failed"
+            incr failed $skip
+        }
+    } else {
+        puts "$name: no tcltest summary, so the file counts as one failure"
+        incr failed
+    }
 }
-tcltest::runAllTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]
