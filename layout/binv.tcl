@@ -139,7 +139,7 @@ proc vultar::binv {cell args} {
     set left_edge [dict get $left right]
 
     # The beta gate runs under the middle rail from the lower NMOS to the
-    # upper NMOS; alpha joins it by a bar between the upper rows.
+    # upper NMOS. Alpha joins it by a bar between the upper rows.
     set poly_low [expr {$nlow_top - $w_mn1 - $rule(poly_end)}]
     set poly_high [expr {$nup_bottom + $w_upper_n + $rule(poly_end)}]
     poly_column $x_beta $l $poly_low $poly_high
@@ -155,9 +155,6 @@ proc vultar::binv {cell args} {
 
     # Left region supplies and straps
     set vdd_low [expr {$T(vdd_y) - $T(rail_width) / 2.0}]
-    set vdd_high [expr {$T(vdd_y) + $T(rail_width) / 2.0}]
-    set vss_low [expr {$T(vss_low_y) + $T(rail_width) / 2.0}]
-    set vss_high [expr {$T(vss_high_y) - $T(rail_width) / 2.0}]
     wire m1 0.16 $x_mid [expr {$pup_bottom + 0.1}] $x_mid $T(vdd_y)
     wire m1 0.16 $x_mid [expr {$nup_bottom + 0.1}] $x_mid $T(vss_high_y)
     wire m1 0.16 $x_mid [expr {$plow_bottom + 0.1}] $x_mid $T(vdd_y)
@@ -174,7 +171,7 @@ proc vultar::binv {cell args} {
     set ring_right [expr {$q2 + $q2_span + $T(npn_psd_half_x)}]
     set npn_y $T(npn_origin_y)
     set plate_low [expr {$npn_y - 0.785}]
-    set plate_high [expr {$npn_y + $T(plate_top) - 0.0}]
+    set plate_high [expr {$npn_y + $T(plate_top)}]
 
     # RIGHT MOS REGION
     set nwell_right [expr {$ring_right + $T(npn_clearance)}]
