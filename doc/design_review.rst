@@ -1,0 +1,254 @@
+Design review
+=============
+
+Before design work, concrete cases were worked through the plan of the
+library by reading, hand calculation and scratch runs of ngspice and OpenROAD.
+The plan was fixed for each of the twelve findings that came out of it (R1 to
+R12), and each finding is held by the check named below.
+
+A second review of the plan, filed as issue 7, raised five more cases by
+reading alone. We ran the three that concern vultar_binv_1 with ngspice 45 and
+the kit's models, one thread per run, and give the results in the second
+table. The two that concern parts not built yet were not simulated.
+
+The coverage column reflects the pending list and the sign-off run of
+2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In vultar_binv_1, A rises with Y at 1.2 V. The first plan gated Q2's
+       base pair with the buffered input and a delayed Y, so Q2 got no drive
+       during the fall and was left saturated once Y was low (55 uA of static
+       current at typ and 100 uA at fast in the review's runs).
+     - high
+     - Q2's series PMOS pair is gated by AN, the complement of A, and by YN,
+       the inverted and delayed Y. The schematic is drawn this way.
+     - Spec rows ``binv_iq_low`` and ``binv_iq_high`` (quiescent bench, fast
+       corner, at most 1 uA) and sign-off's logic check at the typical and
+       slow corners. Both rows and the logic check passed in the last report
+       read.
+   * - R2
+     - A stand-in inverter at typ, 2 pF and a 0.15 ns input drove Q2 to 5.7
+       to 6.4 mA and Q1 to 4.5 to 4.9 mA, above the 3.5 mA per emitter of the
+       process specification, section 3.1. Sign-off does not look at device
+       currents.
+     - high
+     - A spec row holds each npn13G2 to 3.5 mA x Nx at every corner, and
+       max_capacitance on Y is the largest load at which that holds.
+     - Spec rows ``binv_q1_ic`` and ``binv_q2_ic`` (and the same rows of
+       vultar_bbuf_1) at typ, slow and fast. Not built yet, because the
+       supply bench comes with issue 3. Listed as pending.
+   * - R3
+     - With 2 pF and 10 ohm in each supply lead, bounce was 62 mV without
+       decap and 59.5 mV with 2 pF of decap. Ten ohms and 1 pF give 10 ps
+       against a 300 ps edge, so no decap that fits in a cell helps.
+     - high
+     - The droop and bounce limits apply at max_capacitance, peak supply
+       current is held to 6 mA, and the decap is sized for the cell's own
+       internal charge.
+     - Spec rows ``binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
+       ``binv_bounce``, and a hand calculation of the charge and the decap.
+       Not built yet (issue 3). The rows are listed as pending, and so is
+       the hand calculation (``project:review:decap_rule``).
+   * - R4
+     - The equal-area comparison of vultar_bbuf_1 always picked sg13g2_buf_8,
+       which loses at 2 pF to sg13g2_buf_16, so the baseline decided the
+       answer.
+     - high
+     - Rise and fall are compared separately against every sg13g2_buf drive
+       up to buf_16, against parallel buf_16 of equal area and by area x
+       delay, and "no crossover" is a valid result.
+     - The crossover study, checked against the independent bench. Not built
+       yet (issue 4). Listed as pending.
+   * - R5
+     - In a ring of 30 vultar_binv_1 and a NAND the rise and fall asymmetry
+       cancels in pairs, leaving about 0.4 ps against a divider skew of about
+       26 ps.
+     - high
+     - The cell under test alternates with sg13g2_inv_1, so the readout grows
+       with the stage count, and the two counters get matched clock paths.
+     - A test case with a deliberately skewed inverter netlist that must move
+       the readout by the predicted amount. Not built yet, and no issue is
+       filed yet. The ring oscillators are listed as pending.
+   * - R6
+     - Two ff groups whose clear names each other's state make OpenSTA warn,
+       and sign-off allows no warning.
+     - high
+     - An internal pin RST serves as both clears, tried with sign-off's
+       liberty check before the PFD is drawn. If it is refused, plain arcs
+       are written and the reset is held by the PFD's own bench.
+     - Sign-off's liberty check on vultar_pfd_1. Not built yet (issue 5).
+       Listed as pending.
+   * - R7
+     - The npn13G2 is read into Magic as a read-only cell, so erasing its
+       base contact in the Magic script leaves the GDS unchanged and lvs
+       would still pass.
+     - medium
+     - The fault is planted in the KLayout step that writes the PCell GDS.
+     - The ``base_contact_removed`` fault, which must fail lvs. It was caught
+       by lvs in the last report read.
+   * - R8
+     - pdngen drew a Metal1 VDD followpin straight across a vultar cell's
+       Metal1 blockage without a warning, which on the real cell shorts VDD
+       to an emitter.
+     - medium
+     - The block flow splits every followpin at each vultar gap after pdngen,
+       keeps strap vias away from the emitter plate and stops if a VDD shape
+       overlaps a gap.
+     - A placement test in both orientations and sign-off's routed check. Not
+       built yet. The routed block is listed as pending.
+   * - R9
+     - The characterisation runs of the first release need 8 to 12 minutes on
+       two cores, the budgets added up to exactly 60 minutes, and a machine
+       with more cores hides an overrun.
+     - medium
+     - Every step is timed on two cores, setup and hold use a 3 x 3 grid, and
+       CI is held to 50 minutes with the ring oscillators' sign-off
+       budgeted.
+     - The CI times report, written by CI from steps run with
+       ``taskset -c 0,1``.
+   * - R10
+     - A crossover agreement of one step on a 3.16x load grid passes at
+       316 fF against 632 fF, and charge per transition was compared with
+       nothing.
+     - medium
+     - Both benches bisect on load and must agree within 25%, with a test
+       that doubles the load and must fail. Charge per transition is
+       compared with C x VDD plus crowbar charge within 15%.
+     - The independent bench and the charge comparison. Not built yet (issue
+       3). Listed as pending.
+   * - R11
+     - With every pad left to a later release, the first tape-out's rings
+       could give no silicon data.
+     - medium
+     - The first release gives the rings their own VDD and VSS pads, the
+       enable input and the divider outputs from sg13g2_io, away from the
+       analog pads.
+     - The ring-oscillator sign-off configuration. Not built yet. Listed as
+       pending with the rings.
+   * - R12
+     - A bridge 0.22 um above the emitter's 1.85 um Metal2 plate failed
+       Mn.e, which asks 0.24 um once the parallel run exceeds 1 um.
+     - medium
+     - The Metal2 bridge runs at y = 4.565 um or higher. The same trial set
+       the NWell at 1.21 um from TRANS and allowed a shared ring bar at a
+       5.80 um pitch.
+     - Sign-off's drc on every bipolar cell. The template places the bridge
+       at y = 4.565 um, and vultar_binv_1 had no violation in the kit's DRC
+       in the last report read.
+
+Cases of issue 7
+----------------
+
+All runs use the netlist that ``signoff extract`` writes for vultar_binv_1
+(devices and wiring capacitance, no resistors) unless the schematic is named.
+Input ramps are linear from rail to rail in the stated time, so their 20% to
+80% slew is 0.6 of it. Each transient starts with A low, and A rises once and
+falls once, so Y rises with the floating nodes X and B2 where a fall leaves
+them. Loads return to the ideal ground. The currents with Y held at a rail are
+DC operating points, which include the settled self-heating of the bipolar.
+The decks are committed in ``study/review/``, and the driver
+``study/review/run.tcl`` runs each deck at the corners named in the
+table, one thread per run, and writes every figure to
+``build/review/results.txt``. The typ corner is mos_tt and hbt_typ at 1.20 V
+and 25 C, slow is mos_ss and hbt_wcs at 1.08 V and 125 C, and fast is mos_ff
+and hbt_bcs at 1.32 V and -40 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 14 22
+
+   * - Case
+     - What the runs showed
+     - Verdict
+     - Covered by
+   * - Case 1. The ring loads each tested inverter with one small gate,
+       so the bipolars hardly switch and the ring cannot answer the
+       question.
+     - Not simulated, because the rings are not built. For scale, at 10 fF and
+       typ Q1 peaked at only 4.4 uA and Q2 at 0.17 mA
+       (``study/review/case2_load_sweep.sp``, typ). The rings'
+       description must carry equal fixed load capacitors on the tested
+       stages and on the matching reference stages, sized from the crossover
+       study and no larger than the tested cell's max_capacitance.
+     - not built yet
+     - ``project:chip:ring_oscillators`` (pending), whose row carries the
+       capacitor rule.
+   * - Case 2. Collector current is bounded only through the rated load, so
+       max_capacitance may end near 0.1 pF.
+     - With a 10 ps input, Q2's peak collector current crosses 3.5 mA
+       between 85 fF (3.44 mA) and 90 fF (3.54 mA) at the fast corner, and
+       between 260 fF (3.40 mA) and 280 fF (3.504 mA) at typ. Q1 stays lower
+       (2.26 mA at 100 fF, fast). The schematic gives 3.496 mA and 3.600 mA
+       at 90 fF and 95 fF (fast). At the slow corner both stay under 3.5 mA
+       up to 2 pF (Q2 2.94 mA). The largest load where both hold at fast and
+       typ is 85 fF. The base drive does bound Ic, but far above the rating.
+       At 5 pF Q2 peaks at 8.2 mA (fast) and 6.2 mA (typ), and with Y held
+       at VDD Q2 settles at 11.7 mA on 75 uA of base current (fast). With Y
+       held at VSS Q1 settles at 13.0 mA (fast). Runs
+       ``study/review/case2_load_sweep.sp`` (typ, slow and fast),
+       ``study/review/case2_schematic.sp`` (fast) and
+       ``study/review/case2_clamp.sp`` (typ and fast).
+     - holds for the current design
+     - ``vultar:spec:binv_q1_ic``, ``vultar:spec:binv_q2_ic`` and
+       ``project:review:binv_base_current`` (pending). No row for a least
+       max_capacitance and no base current limit exist yet.
+   * - Case 3. The decap rule C = Q / 15 mV asks for more area than the
+       cell has.
+     - At typ with Y unloaded and a 10 ps input, the cell draws 25.9 fC from
+       VDD when Y rises and 12.5 fC when Y falls (25.4 fC and 11.6 fC with a
+       110 ps input). Q includes every charge the VDD source delivers in the
+       edge window, namely the internal nodes, Y's own parasitics, crowbar
+       and base current. The charge that the input source delivers is not
+       included. The rule asks for 25.9 fC / 15 mV = 1.73 pF. The decap
+       drawn (PMOS 1.12 um x 0.5 um, gate at VSS) measured 6.3 fF for 20 mV
+       at VDD and 4.8 fF averaged from 0 V to VDD, which is 11.3 fF/um2 of
+       gate. At that density 1.73 pF needs 153 um2 against a cell of
+       18.24 um x 7.56 um (138 um2). The schematic's model of the same
+       device gives 7.06 fF, and 135 um2 for the rule, which is still
+       nearly the whole cell. Run
+       ``study/review/case3_charge.sp`` (typ). With the present decap
+       and 10 ohm leads, the droop at 85 fF and the fast corner was 22.7 mV
+       (case 4).
+     - holds
+     - ``vultar:spec:binv_droop``, ``vultar:spec:binv_bounce`` and
+       ``project:review:decap_rule`` (pending). The decap hand calculation
+       is not built yet.
+   * - Case 4. Supply current and droop are checked at a middle input
+       slope and not at the worst one.
+     - At the fast corner, 85 fF and 10 ohm in each lead, the peak VDD
+       current on the rising edge of Y is 2.27 mA with a 10 ps input and
+       2.17 mA with 110 ps (the geometric middle of the 0.01 to 1.2 ns
+       range). Droop is 22.7 mV and 21.7 mV. On the falling edge the VSS
+       current is 3.34 mA and 3.36 mA and bounce is 33.4 mV and 33.6 mV.
+       The fastest input is worst for VDD current and droop, by about 4%,
+       and all four figures are within 6 mA and 60 mV. At 2 pF and 10 ps
+       the peak VDD current is 7.41 mA with 74 mV of droop and the peak VSS
+       current 7.74 mA with 77 mV of bounce, so the plan's former 2 pF
+       rating fails all four limits. Run
+       ``study/review/case4_supply.sp`` (fast).
+     - holds, with a small effect at 85 fF
+     - ``vultar:spec:binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
+       ``binv_bounce`` (pending), whose rows name the worst input transition
+       of the Liberty grid.
+   * - Case 5. No limit checks that the PFD has no dead zone at its rated
+       load.
+     - Not simulated, because the PFD is not built. Its description must
+       carry a bench at max_capacitance and every corner that requires
+       full-level UP and DN pulses at zero phase error and a width
+       difference that follows small errors of both signs.
+     - not built yet
+     - ``vultar:spec:pfd_*`` (pending, rows ``pfd_up_level``,
+       ``pfd_dn_level``, ``pfd_lead`` and ``pfd_lag``) and
+       ``project:cell:vultar_pfd_1``.

@@ -57,6 +57,7 @@ ends with `SIGNOFF OPEN`, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
 | `benches/` | ngspice decks that sign-off runs over the corners |
+| `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`, about 80 s) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files, `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | cell datasheets and `design_review.rst` |
