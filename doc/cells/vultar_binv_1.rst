@@ -100,7 +100,7 @@ between them and share one bar of their substrate rings (pitch 5.80 um).
 * The LEF blocks Metal1 in both gaps of the middle rail and blocks Metal2
   wherever the cell uses it.
 
-The kit's DRC (main and maximal decks), LVS against the schematic, abutment
+The kit's DRC, LVS against the schematic, abutment
 with sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_fill_2, and the logic check at
 the three corners pass in ``signoff run signoff/vultar.toml`` (run on
 2026-12-19, SIGNOFF OPEN). That run reports 137.89 um2 of area and 13.6 fF
@@ -124,10 +124,11 @@ with its least BVEBO of 1.0 V (section 3.1).
 * The VCE margin is smallest at the fast corner (74 mV), where VDD is
   1.32 V.
 * At the fast corner Q2 peaks at 3.75 mA with only 100 fF, above the
-  3.5 mA rating. Its base drive is not limited apart from the load, so the
-  rated load of this cell is below 100 fF until the drive is changed. The
-  rows ``binv_q1_ic`` and ``binv_q2_ic`` stay open until the supply bench
-  holds them.
+  3.5 mA rating. Its base drive is not limited apart from the load, and
+  with a 10 ps input Q2 passes 3.5 mA between 85 fF and 90 fF (design
+  review note, case 2). The rated load of this cell is therefore 85 fF
+  until the drive is changed. The rows ``binv_q1_ic`` and ``binv_q2_ic``
+  stay open until the supply bench holds them.
 
 Quiescent current
 -----------------
