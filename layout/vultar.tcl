@@ -177,8 +177,9 @@ proc vultar::tap {kind y x1 x2 {low ""} {high ""}} {
     } else {
         lassign {nsd nsc} diff contact
     }
-    if {$low eq ""} {set low [expr {$y - $T(ptap_half)}]}
-    if {$high eq ""} {set high [expr {$y + $T(ptap_half)}]}
+    set half_height [expr {$kind eq "p" ? $T(ptap_half) : $T(ntap_half)}]
+    if {$low eq ""} {set low [expr {$y - $half_height}]}
+    if {$high eq ""} {set high [expr {$y + $half_height}]}
     rect $diff $x1 $low $x2 $high
     set half [expr {$rule(cont) / 2.0}]
     set first [expr {$T(track_x0) + $T(track_x) * ceil(($x1 + 0.15 - $T(track_x0)) / $T(track_x))}]

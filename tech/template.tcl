@@ -20,7 +20,6 @@ namespace eval vultar {
 
         ptap_half       0.15
         ntap_half       0.15
-        tap_sd_margin   0.30
         tap_ring_reach  0.20
         edge_diff       0.15
         edge_strip      0.36
