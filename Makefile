@@ -11,7 +11,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 NPN      := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds
 LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl
 
-.PHONY: all views lef commit-views test unit signoff pending clean
+.PHONY: all views timed-views lef commit-views test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -51,6 +51,9 @@ test: unit signoff
 # Each step leaves its wall time in build/times for reports/ci_times.md
 TIMED = mkdir -p build/times; start=$$(date +%s%N); status=0; $(1) || status=$$?; \
 	echo $$(( ($$(date +%s%N) - start) / 1000000 )) >build/times/$(2).ms; exit $$status
+
+timed-views:
+	@$(call TIMED,$(MAKE) -j2 views,views)
 
 unit: views
 	@$(call TIMED,$(TCLSH) tests/all.tcl,unit)

@@ -169,7 +169,7 @@ proc vultar::nwell {x1 x2} {
 }
 
 # Tap strip under a rail from x1 to x2, with contacts every 0.48 um
-proc vultar::tap {kind y x1 x2 {low ""} {high ""}} {
+proc vultar::tap {kind y x1 x2} {
     variable T
     variable rule
     if {$kind eq "p"} {
@@ -178,8 +178,8 @@ proc vultar::tap {kind y x1 x2 {low ""} {high ""}} {
         lassign {nsd nsc} diff contact
     }
     set half_height [expr {$kind eq "p" ? $T(ptap_half) : $T(ntap_half)}]
-    if {$low eq ""} {set low [expr {$y - $half_height}]}
-    if {$high eq ""} {set high [expr {$y + $half_height}]}
+    set low [expr {$y - $half_height}]
+    set high [expr {$y + $half_height}]
     rect $diff $x1 $low $x2 $high
     set half [expr {$rule(cont) / 2.0}]
     set first [expr {$T(track_x0) + $T(track_x) * ceil(($x1 + 0.15 - $T(track_x0)) / $T(track_x))}]

@@ -1,18 +1,19 @@
-# Prints the boxes of one layer of a GDS cell, flattened, one per line in um.
-# Run: klayout -b -rd gds=FILE -rd cell=NAME -rd layer=33/0 -r tests/gds_shapes.py
+# Prints the name of a GDS cell, then the boxes of one of its layers, flattened, in um.
+# Run: python3 tests/gds_shapes.py FILE LAYER DATATYPE [CELL]; the top cell by default.
 
 import sys
 
-import pya
+import klayout.db as db
 
-layout = pya.Layout()
-layout.read(gds)
-cell = layout.cell(cell)
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell(sys.argv[4]) if len(sys.argv) > 4 else layout.top_cell()
 if cell is None:
     sys.stderr.write("gds_shapes.py: no such cell\n")
     sys.exit(1)
-number, datatype = (int(part) for part in layer.split("/"))
-region = pya.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
-for polygon in region.each():
-    box = polygon.bbox()
-    print(f"{box.left * layout.dbu:.3f} {box.bottom * layout.dbu:.3f} {box.right * layout.dbu:.3f} {box.top * layout.dbu:.3f}")
+print(cell.name)
+index = layout.find_layer(int(sys.argv[2]), int(sys.argv[3]))
+if index is not None:
+    for polygon in db.Region(cell.begin_shapes_rec(index)).each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        print(f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")

@@ -5,7 +5,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk_root ihp-sg13g2]
 set magic [list magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc]]
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+source [file join $root tests support.tcl]
 set scratch [file join $root build tests layout]
 file delete -force $scratch
 file mkdir $scratch
@@ -13,29 +13,6 @@ file mkdir $scratch
 source [file join $root tech template.tcl]
 
 # HELPERS
-
-# Exit code and merged output of a command; a command that cannot start is an error
-proc run_tool {args} {
-    set status [catch {exec {*}$args </dev/null 2>@1} output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error $output
-    }
-    return [list [lindex $code 2] $output]
-}
-
-# First line of the output that starts with prefix, else the whole output
-proc message_line {output prefix} {
-    foreach line [split $output \n] {
-        if {[string match "$prefix*" $line]} {
-            return $line
-        }
-    }
-    return $output
-}
 
 proc need_views {} {
     global root
@@ -88,30 +65,6 @@ proc npn_bad {args} {
     lassign [npn_run {*}$args] code output
     set left [glob -nocomplain -tails -directory $folder *]
     return [list $code $left [message_line $output npn13g2.py:]]
-}
-
-set gds_boxes_script {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.top_cell()
-print(top.name)
-index = layout.find_layer(int(sys.argv[2]), int(sys.argv[3]))
-if index is not None:
-    for shape in top.shapes(index).each():
-        box = shape.bbox().to_dtype(layout.dbu)
-        print("%.3f %.3f %.3f %.3f" % (box.left, box.bottom, box.right, box.top))
-}
-
-# Top cell name and the boxes, in um, of one layer of a flat GDS
-proc gds_boxes {path layer datatype} {
-    lassign [run_tool $::python -c $::gds_boxes_script $path $layer $datatype] code output
-    if {$code} {
-        error "gds_boxes: $output"
-    }
-    set lines [split [string trim $output] \n]
-    return [list [lindex $lines 0] [lrange $lines 1 end]]
 }
 
 # Top cell, emitter windows, contacts below and above the emitters

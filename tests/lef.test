@@ -11,29 +11,9 @@ file delete -force $scratch
 file mkdir $scratch
 
 source [file join $root lef lefout.tcl]
+source [file join $root tests support.tcl]
 
 # HELPERS
-
-proc run_tool {args} {
-    set status [catch {exec {*}$args </dev/null 2>@1} output options]
-    if {!$status} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error $output
-    }
-    return [list [lindex $code 2] $output]
-}
-
-proc message_line {output prefix} {
-    foreach line [split $output \n] {
-        if {[string match "$prefix*" $line]} {
-            return $line
-        }
-    }
-    return $output
-}
 
 # Rects with three decimals, sorted
 proc rounded {rects} {

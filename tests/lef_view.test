@@ -7,15 +7,15 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
 source [file join $root lef lefout.tcl]
+source [file join $root tests support.tcl]
 
-proc gds_boxes {cell layer} {
-    global root
-    set gds [file join $root build gds $cell.gds]
+# Boxes of one layer of a built cell
+proc cell_boxes {cell layer} {
+    set gds [file join $::root build gds $cell.gds]
     if {![file exists $gds]} {
         error "$gds is missing; run make views first"
     }
-    set text [exec klayout -b -rd gds=$gds -rd cell=$cell -rd layer=$layer -r [file join $root tests gds_shapes.py]]
-    return [split [string trim $text] \n]
+    return [lindex [gds_boxes $gds {*}[split $layer /] $cell] 1]
 }
 
 # Macro text of one cell from a LEF file
@@ -57,7 +57,7 @@ set lef [file join $root build lef vultar.lef]
 set cell vultar_binv_1
 
 test lef-view-1 {size equals the layout's boundary} -body {
-    set boundary [lindex [gds_boxes $cell 189/4] 0]
+    set boundary [lindex [cell_boxes $cell 189/4] 0]
     regexp {SIZE (\S+) BY (\S+) ;} [macro_text $lef $cell] all width height
     list [format %.3f [lindex $boundary 2]] [format %.3f [lindex $boundary 3]] $width $height
 } -result {18.240 7.560 18.240 7.560}
@@ -88,7 +88,7 @@ test lef-view-4 {VDD pin and OBS together cover the rail line from edge to edge}
 } -result 1
 
 test lef-view-5 {every OBS on the rail line lies over an npn13G2 emitter window} -body {
-    set windows [gds_boxes $cell 33/0]
+    set windows [cell_boxes $cell 33/0]
     set lonely {}
     foreach span [rail_line_cover [macro_text $lef $cell]] {
         lassign $span kind x1 x2
@@ -106,7 +106,7 @@ test lef-view-5 {every OBS on the rail line lies over an npn13G2 emitter window}
 test lef-view-6 {each emitter window lies under a rail-line OBS} -body {
     set spans [rail_line_cover [macro_text $lef $cell]]
     set bare {}
-    foreach window [gds_boxes $cell 33/0] {
+    foreach window [cell_boxes $cell 33/0] {
         lassign $window wx1 wy1 wx2 wy2
         set covered 0
         foreach span $spans {
