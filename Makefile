@@ -8,8 +8,9 @@ TCLSH    ?= tclsh
 
 CELLS    := vultar_binv_1
 GDS      := $(CELLS:%=build/gds/%.gds)
-NPN      := build/npn/npn13G2_nx1.gds build/npn/npn13G2_nx2.gds
-LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl
+NPN      := $(foreach up,1 2,$(foreach down,1 2,build/npn/npn13G2_nx$(up)_$(down).gds))
+LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl layout/magic_log.tcl
+comma    := ,
 
 .PHONY: all views timed-views lef commit-views test unit signoff pending clean
 .DELETE_ON_ERROR:
@@ -18,10 +19,10 @@ all: views
 
 views: $(GDS) build/lef/vultar.lef
 
-# NPN13G2 PCELL
-build/npn/npn13G2_nx%.gds: layout/npn13g2.py
+# NPN13G2 PCELLS, one cell for each pair of devices that share a ring bar
+build/npn/npn13G2_nx%.gds: layout/npn13g2.py tech/template.tcl
 	@mkdir -p $(@D)
-	$(KLAYOUT) -rd nx=$* -rd out=$@ -r layout/npn13g2.py
+	$(KLAYOUT) -rd nx=$(subst _,$(comma),$*) -rd out=$@ -r layout/npn13g2.py
 
 # CELL LAYOUTS
 .SECONDEXPANSION:
@@ -29,15 +30,17 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(NPN)
 	@mkdir -p $(@D) build/logs
 	@rm -f $@
 	@$(MAGIC) layout/run.tcl cells/$*/$*.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
-	    || { grep -h "layout:" build/logs/$*.magic.log; exit 1; }
+	    || { grep -h "layout:" build/logs/$*.magic.log; rm -f $@; exit 1; }
+	@$(TCLSH) layout/magic_log.tcl build/logs/$*.magic.log || { rm -f $@; exit 1; }
 	@grep -h "magic drc:" build/logs/$*.magic.log
 
 # LEF
-build/lef/vultar.lef: $(GDS) lef/write_lef.tcl lef/lefout.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+build/lef/vultar.lef: $(GDS) lef/write_lef.tcl lef/lefout.tcl layout/magic_log.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
 	@mkdir -p $(@D) build/logs
 	@rm -f $@
 	@$(MAGIC) lef/write_lef.tcl $@ $(CELLS) </dev/null >build/logs/lef.magic.log 2>&1 \
-	    || { grep -h "write_lef:" build/logs/lef.magic.log; exit 1; }
+	    || { grep -h "write_lef:" build/logs/lef.magic.log; rm -f $@; exit 1; }
+	@$(TCLSH) layout/magic_log.tcl build/logs/lef.magic.log || { rm -f $@; exit 1; }
 
 lef: build/lef/vultar.lef
 

@@ -6,16 +6,21 @@ library by reading, hand calculation and scratch runs of ngspice and OpenROAD.
 The plan was fixed for each of the twelve findings that came out of it (R1 to
 R12), and each finding is held by the check named below.
 
-A second review of the plan, filed as issue 7, raised five more cases by
-reading alone. We ran the three that concern vultar_binv_1 with ngspice 45 and
-the kit's models, one thread per run, and give the results in the second
-table. The two that concern parts not built yet were not simulated.
+After the first cell, vultar_binv_1, was built, its layout, build and tests
+were probed with deliberate breaks. The plan was changed for what the probes
+found, and three of those findings (R15 to R17) are also listed in the first
+table with the tests that cover them.
 
-The coverage column reflects the pending list and the sign-off run of
-2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
+A second review of the plan raised five more cases by reading alone. We ran
+the three that concern vultar_binv_1 with ngspice 45 and the kit's models, one
+thread per run, and give the results in the second table. The two that
+concern parts not built yet were not simulated.
 
-Findings of the plan review
----------------------------
+The coverage column of R1 to R12 reflects the pending list and the sign-off
+run of 2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
+
+Findings of the plan review and the first cell
+----------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -47,20 +52,23 @@ Findings of the plan review
      - A spec row holds each npn13G2 to 3.5 mA x Nx at every corner, and
        max_capacitance on Y is the largest load at which that holds.
      - Spec rows ``binv_q1_ic`` and ``binv_q2_ic`` (and the same rows of
-       vultar_bbuf_1) at typ, slow and fast. Not built yet, because the
-       supply bench comes with issue 3. Listed as pending.
+       vultar_bbuf_1) at typ, slow and fast. Not built yet, because they
+       need the supply bench. Listed as pending.
    * - R3
      - With 2 pF and 10 ohm in each supply lead, bounce was 62 mV without
        decap and 59.5 mV with 2 pF of decap. Ten ohms and 1 pF give 10 ps
        against a 300 ps edge, so no decap that fits in a cell helps.
      - high
-     - The droop and bounce limits apply at max_capacitance, peak supply
-       current is held to 6 mA, and the decap is sized for the cell's own
-       internal charge.
+     - The droop and bounce limits apply at max_capacitance, and peak supply
+       current is held to 6 mA. The plan first sized the decap for the
+       cell's own charge as C = Q / 15 mV. That rule has been dropped, because
+       it asks for more gate area than the cell has (case 3 below), and the
+       hand calculation of the droop is now the peak supply current times
+       10 ohm.
      - Spec rows ``binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
-       ``binv_bounce``, and a hand calculation of the charge and the decap.
-       Not built yet (issue 3). The rows are listed as pending, and so is
-       the hand calculation (``project:review:decap_rule``).
+       ``binv_bounce``, and a comparison of the droop with the peak supply
+       current times 10 ohm. Not built yet, because they need the supply
+       bench. The rows are listed as pending.
    * - R4
      - The equal-area comparison of vultar_bbuf_1 always picked sg13g2_buf_8,
        which loses at 2 pF to sg13g2_buf_16, so the baseline decided the
@@ -69,8 +77,8 @@ Findings of the plan review
      - Rise and fall are compared separately against every sg13g2_buf drive
        up to buf_16, against parallel buf_16 of equal area and by area x
        delay, and "no crossover" is a valid result.
-     - The crossover study, checked against the independent bench. Not built
-       yet (issue 4). Listed as pending.
+     - The crossover study, checked against the independent bench. Neither
+       is built yet. Both are listed as pending.
    * - R5
      - In a ring of 30 vultar_binv_1 and a NAND the rise and fall asymmetry
        cancels in pairs, leaving about 0.4 ps against a divider skew of about
@@ -79,8 +87,8 @@ Findings of the plan review
      - The cell under test alternates with sg13g2_inv_1, so the readout grows
        with the stage count, and the two counters get matched clock paths.
      - A test case with a deliberately skewed inverter netlist that must move
-       the readout by the predicted amount. Not built yet, and no issue is
-       filed yet. The ring oscillators are listed as pending.
+       the readout by the predicted amount. Not built yet. The ring
+       oscillators are listed as pending.
    * - R6
      - Two ff groups whose clear names each other's state make OpenSTA warn,
        and sign-off allows no warning.
@@ -88,7 +96,7 @@ Findings of the plan review
      - An internal pin RST serves as both clears, tried with sign-off's
        liberty check before the PFD is drawn. If it is refused, plain arcs
        are written and the reset is held by the PFD's own bench.
-     - Sign-off's liberty check on vultar_pfd_1. Not built yet (issue 5).
+     - Sign-off's liberty check on vultar_pfd_1. The cell is not drawn yet.
        Listed as pending.
    * - R7
      - The npn13G2 is read into Magic as a read-only cell, so erasing its
@@ -126,8 +134,8 @@ Findings of the plan review
      - Both benches bisect on load and must agree within 25%, with a test
        that doubles the load and must fail. Charge per transition is
        compared with C x VDD plus crowbar charge within 15%.
-     - The independent bench and the charge comparison. Not built yet (issue
-       3). Listed as pending.
+     - The independent bench and the charge comparison. Not built yet, like
+       the characteriser and supply bench. Listed as pending.
    * - R11
      - With every pad left to a later release, the first tape-out's rings
        could give no silicon data.
@@ -147,9 +155,57 @@ Findings of the plan review
      - Sign-off's drc on every bipolar cell. The template places the bridge
        at y = 4.565 um, and vultar_binv_1 had no violation in the kit's DRC
        in the last report read.
+   * - R15
+     - Two vultar_binv_1 in one column, the upper one mirrored about their
+       shared VSS rail, as OpenROAD's alternating vultar_dh rows place them.
+       Metal2 and Via1 drawn 0.015 um from the lower edge next to Q2 broke
+       M2.b and V1.b in the kit's DRC deck, and sign-off's abutment check
+       did not notice.
+     - high
+     - Every shape other than the rails and the taps under them keeps half
+       its layer's spacing from the top and bottom cell edges (Metal2
+       0.105 um, Via1 0.11 um). A ``tool:`` row on the pending list records
+       that sign-off's abutment check does not reach a mirrored stack.
+     - ``tests/stack.test``, which runs the kit's KLayout DRC deck on
+       vultar_binv_1 stacked on itself as R0 over R0, MX over R0 and R0 over
+       MX, and the pending row ``project:tool:mirrored_stack``, whose reason
+       starts with 'tool:'.
+   * - R16
+     - A truncated npn13G2 PCell GDS, a kit folder named nokit, and generator
+       parameters that Magic's DRC refuses (3 errors at nx_up = 2, 1 at
+       nx_down = 2, 4 at a gate length of 0.5 um, 36 with every width at
+       0.15 um) each let the build exit with 0. The nokit case also left a
+       0-byte GDS that the next build kept.
+     - medium
+     - Every step that runs Magic reads its log and fails on any error, and
+       a cell's GDS is written only when Magic's DRC finds nothing, so no
+       GDS or LEF is left behind. The Nx = 2 errors were the generator's own:
+       the Y1 wire now keeps the wide-metal space (M1.e) from the 0.44 um
+       collector bar of an Nx = 2 device, and Q2's collector strip starts on
+       its own bar. Two devices that share a ring bar are read as one cell,
+       because Magic reported the overlap of two read-only cells as a CIF
+       error.
+     - The ``magic-*`` tests in ``tests/layout.test`` (the truncated GDS and
+       the nokit kit through ``make views`` on a copy, the gate length and
+       width cases, and the log check itself), each of which must fail and
+       leave no GDS or LEF, and ``binv-nx-up-two`` and ``binv-nx-down-two``,
+       which require clean Nx = 2 layouts.
+   * - R17
+     - A LEF writer that blocked the whole middle rail passed the LEF
+       stand-in test. A bench with the sign of the reverse VEB flipped passed
+       its tests, so a forward VEB of 0.97 V was signed off as a reverse VEB
+       under 1 V.
+     - medium
+     - The LEF stand-in compares the LEF with the layout, and every bench
+       figure is compared at one point with a hand calculation or a second
+       simulation.
+     - ``tests/lef_view.test``, which compares the LEF with the layout, and
+       ``tests/benches.test``, which compares each figure of the swing bench
+       with a hand calculation. Each break is kept under ``tests/faults/`` as
+       a planted fault that must fail.
 
-Cases of issue 7
-----------------
+Cases of the second review of the plan
+--------------------------------------
 
 All runs use the netlist that ``signoff extract`` writes for vultar_binv_1
 (devices and wiring capacitance, no resistors) unless the schematic is named.
@@ -215,16 +271,15 @@ and hbt_bcs at 1.32 V and -40 C.
        drawn (PMOS 1.12 um x 0.5 um, gate at VSS) measured 6.3 fF for 20 mV
        at VDD and 4.8 fF averaged from 0 V to VDD, which is 11.3 fF/um2 of
        gate. At that density 1.73 pF needs 153 um2 against a cell of
-       18.24 um x 7.56 um (138 um2). The schematic's model of the same
-       device gives 7.06 fF, and 135 um2 for the rule, which is still
-       nearly the whole cell. Run
+       18.24 um x 7.56 um (138 um2). Run
        ``study/review/case3_charge.sp`` (typ). With the present decap
        and 10 ohm leads, the droop at 85 fF and the fast corner was 22.7 mV
-       (case 4).
+       (case 4), which is the peak VDD current of 2.27 mA times 10 ohm.
      - holds
-     - ``vultar:spec:binv_droop``, ``vultar:spec:binv_bounce`` and
-       ``project:review:decap_rule`` (pending). The decap hand calculation
-       is not built yet.
+     - The plan has dropped the rule (Design review of the architecture,
+       R21). Droop and bounce are held by ``vultar:spec:binv_droop`` and
+       ``vultar:spec:binv_bounce`` (pending), and their hand calculation is
+       the peak supply current times 10 ohm, which is not built yet.
    * - Case 4. Supply current and droop are checked at a middle input
        slope and not at the worst one.
      - At the fast corner, 85 fF and 10 ohm in each lead, the peak VDD

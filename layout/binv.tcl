@@ -102,10 +102,15 @@ proc vultar::binv {cell args} {
 
     # Wires over the devices: Y1 clears the collector strips, AN clears the
     # upper contacts, Y2 sits in the upper NMOS contacts.
-    set collector_top [expr {($nx_up == 2 || $nx_down == 2) ? 5.015 : 4.805}]
+    # The collector bar of an Nx = 2 device is 0.44 um high, so the Y1 wire
+    # keeps the wide-metal space from it (M1.e).
+    set top_up   [expr {$nx_up == 2 ? 5.015 : 4.805}]
+    set top_down [expr {$nx_down == 2 ? 5.015 : 4.805}]
+    set clear_up [expr {$top_up + ($nx_up == 2 ? $rule(metal1_wide_space) : $rule(metal1_space))}]
+    set clear_down [expr {$top_down + ($nx_down == 2 ? $rule(metal1_wide_space) : $rule(metal1_space))}]
     set y_low  0.56
     set y_base 2.415
-    set y_one  [expr {$collector_top + $rule(metal1_space) + 0.12}]
+    set y_one  [expr {max($clear_up, $clear_down) + 0.12}]
     set y_an   [expr {max($y_one + 0.42, $pup_bottom + $w_upper_p - 0.02 + $rule(metal1_space) + 0.13)}]
     set y_two  6.45
     set w_wire 0.24
@@ -262,8 +267,7 @@ proc vultar::binv {cell args} {
     rect psd $ring_x1 [expr {$T(height) - $T(tap_ring_reach)}] $ring_x2 [expr {$T(height) + $T(ptap_half)}]
 
     # NPN13G2 DEVICES
-    npn $nx_up $q1 $npn_y
-    npn $nx_down $q2 $npn_y
+    npn [list $nx_up $nx_down] $q1 $npn_y
     rail_gap $nx_up $q1
     rail_gap $nx_down $q2
 
@@ -280,14 +284,17 @@ proc vultar::binv {cell args} {
     via1 $x_column $y_one
     via1 $x_column $y_two
 
-    # Q2 emitter to the lower VSS rail on Metal2
+    # Q2 emitter to the lower VSS rail on Metal2. The via keeps half the
+    # Via1 space from the cell edge, because a mirrored cell below puts its
+    # own via there (V1.b, and M2.b for the landing).
     set down_right [expr {$q2 + $q2_span}]
     set x_emitter [expr {$q2 + $q2_span / 2.0}]
-    rect m2 [expr {$x_emitter - 0.30}] 0.015 [expr {$x_emitter + 0.30}] [expr {$plate_low + 0.05}]
-    via1 $x_emitter 0.115
+    set y_via [expr {$T(edge_via1) + 0.10}]
+    rect m2 [expr {$x_emitter - 0.30}] [expr {max($T(edge_metal2), $y_via - 0.10)}] [expr {$x_emitter + 0.30}] [expr {$plate_low + 0.05}]
+    via1 $x_emitter $y_via
 
     # Q2 collector up to the Y1 wire
-    rect m1 [expr {$q2 - 0.15}] [expr {$collector_top - 0.1}] [expr {$q2 + 0.15}] $y_one
+    rect m1 [expr {$q2 - 0.15}] [expr {$top_down - 0.1}] [expr {$q2 + 0.15}] $y_one
 
     # VDD bridge over the Q2 emitters on Metal2
     set bridge_x1 [expr {$q2 - $T(plate_half) - $T(bridge_space) - $T(bridge_leg)}]

@@ -3,6 +3,10 @@
 
 source [file join [file dirname [info script]] .. tech template.tcl]
 
+if {[tech name] ne "ihp-sg13g2"} {
+    error "Magic runs technology [tech name], not ihp-sg13g2; PDK_ROOT must hold the kit"
+}
+
 namespace eval vultar {
     variable T
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -22,6 +26,7 @@ namespace eval vultar {
         min_width       0.15
         via             0.20
         metal1_space    0.18
+        metal1_wide_space 0.22
     }
 }
 
@@ -190,19 +195,23 @@ proc vultar::tap {kind y x1 x2} {
 
 # NPN13G2
 
-# Reads the PCell GDS written by layout/npn13g2.py and places its origin at (x, y)
-proc vultar::npn {nx x y} {
+# Reads the PCell GDS that layout/npn13g2.py writes for a row of devices with
+# the given emitter counts, and places the first device's origin at (x, y)
+proc vultar::npn {counts x y} {
     variable root
-    set name npn13G2_nx$nx
+    set name npn13G2_nx[join $counts _]
     set gds [file join $root build npn $name.gds]
     if {![file exists $gds]} {
-        error "vultar::npn: $gds is missing; run layout/npn13g2.py for nx = $nx first"
+        error "vultar::npn: $gds is missing; run layout/npn13g2.py with nx = [join $counts ,] first"
     }
     set here [cellname list self]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         gds readonly true
         gds rescale false
         gds read $gds
+        if {[lsearch -exact [cellname list allcells] $name] < 0} {
+            error "vultar::npn: $gds holds no cell $name"
+        }
         load $here
     }
     box 0 0 0 0
@@ -254,6 +263,16 @@ proc vultar::check_drc {} {
         }
     }
     return $count
+}
+
+# Writes the cell only when Magic's DRC finds nothing in it
+proc vultar::finish {cell} {
+    set count [check_drc]
+    puts "magic drc: $count errors in $cell"
+    if {$count > 0} {
+        error "magic drc: $count errors in $cell, so no GDS was written"
+    }
+    write $cell
 }
 
 proc vultar::write {cell} {

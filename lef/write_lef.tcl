@@ -8,6 +8,9 @@ proc lefout::main {arguments} {
     if {[llength $arguments] < 2} {
         fail "usage: write_lef.tcl OUT CELL..."
     }
+    if {[tech name] ne "ihp-sg13g2"} {
+        fail "Magic runs technology [tech name], not ihp-sg13g2; PDK_ROOT must hold the kit"
+    }
     set out [lindex $arguments 0]
     set scratch [file join [file dirname $out] magic]
     file mkdir $scratch

@@ -23,6 +23,8 @@ namespace eval vultar {
         tap_ring_reach  0.20
         edge_diff       0.15
         edge_strip      0.36
+        edge_metal2     0.105
+        edge_via1       0.11
 
         track_x0        0.24
         track_x         0.48

@@ -1,11 +1,25 @@
-# Runs every tests/*.test file in its own tclsh and exits non-zero on any failure.
+# Runs every tests/*.test file, or the ones named, each in its own tclsh, and exits non-zero on any failure.
 
 set here [file dirname [file normalize [info script]]]
+if {[llength $argv]} {
+    set paths {}
+    foreach name $argv {
+        set path [file join $here $name]
+        if {![file exists $path]} {
+            puts "all.tcl: no test file $name in tests/"
+            exit 1
+        }
+        lappend paths $path
+    }
+} else {
+    set paths [lsort [glob -directory $here *.test]]
+}
+
 set passed 0
 set failed 0
-foreach path [lsort [glob -directory $here *.test]] {
+foreach path $paths {
     set name [file tail $path]
-    set status [catch {exec [info nameofexecutable] $path {*}$argv 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
     puts $output
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output all total pass skip fail]} {
         incr passed $pass

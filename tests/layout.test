@@ -11,12 +11,13 @@ file delete -force $scratch
 file mkdir $scratch
 
 source [file join $root tech template.tcl]
+source [file join $root layout magic_log.tcl]
 
 # HELPERS
 
 proc need_views {} {
     global root
-    foreach name {npn/npn13G2_nx1.gds npn/npn13G2_nx2.gds gds/vultar_binv_1.gds} {
+    foreach name {npn/npn13G2_nx1_1.gds npn/npn13G2_nx2_1.gds npn/npn13G2_nx1_2.gds gds/vultar_binv_1.gds} {
         set path [file join $root build $name]
         if {![file exists $path]} {
             error "$path is missing; run make views before tclsh tests/all.tcl"
@@ -35,7 +36,7 @@ proc binv_run {cell parameters} {
     set handle [open $script w]
     puts $handle "source [list [file join $root layout binv.tcl]]"
     puts $handle "vultar::binv $cell $parameters"
-    puts $handle "vultar::write $cell"
+    puts $handle "vultar::finish $cell"
     close $handle
     return [run_tool {*}$magic [file join $root layout run.tcl] $script]
 }
@@ -84,19 +85,90 @@ proc npn_summary {path} {
     return [list $top [llength $emitters] $below $above]
 }
 
+# Copy of the sources and the built npn13G2 cells, for runs of make that must fail
+proc project_copy {name} {
+    global root scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $folder [file join $folder build]
+    foreach item {Makefile tech layout cells lef} {
+        file copy [file join $root $item] $folder
+    }
+    file copy [file join $root build npn] [file join $folder build]
+    set past [expr {[clock seconds] - 3600}]
+    foreach item [concat [glob [file join $folder Makefile]] [glob [file join $folder * *]]] {
+        if {[file isfile $item]} {
+            file mtime $item $past
+        }
+    }
+    return $folder
+}
+
+# Exit code, whether a GDS or LEF is left, and the lines that name an error
+proc make_views {folder args} {
+    lassign [run_tool make -C $folder views {*}$args] code output
+    set left [expr {[file exists [file join $folder build gds vultar_binv_1.gds]] \
+        || [file exists [file join $folder build lef vultar.lef]]}]
+    return [list $code $left $output]
+}
+
+proc log_case {name text} {
+    set path [file join $::scratch $name.log]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+set clean_log "Magic 8.3 revision 629 - Compiled on Thu Jan  1 00:00:01 UTC 1970.
+Loading \"layout/run.tcl\" from command line.
+Warning: Calma reading is not undoable!  I hope that's OK.
+CIF file read warning: CIF style sg13g2(): units rescaled by factor of 5 / 1
+magic drc: 0 errors in vultar_binv_1
+   Generating output for cell vultar_binv_1
+"
+
 # TEMPLATE
 
-test template-site {the site is 0.48 um by 7.56 um, two rows high} -body {
-    list $vultar::T(site_width) $vultar::T(height) $vultar::T(row_height)
-} -result {0.48 7.56 3.78}
+test template-rails {the built cell has both VSS rails across its width and VDD pieces reaching both edges} -setup {
+    need_views
+} -body {
+    set half [expr {$vultar::T(rail_width) / 2.0}]
+    lassign [gds_boxes [cell_gds vultar_binv_1] 189 4] top boundary
+    set width [format %.3f [lindex $boundary 0 2]]
+    lassign [gds_boxes [cell_gds vultar_binv_1] 8 0] top metal
+    set found {}
+    foreach y [list $vultar::T(vss_low_y) $vultar::T(vdd_y) $vultar::T(vss_high_y)] {
+        set low [format %.3f [expr {$y - $half}]]
+        set high [format %.3f [expr {$y + $half}]]
+        set left 0
+        set right 0
+        foreach box $metal {
+            lassign $box x1 y1 x2 y2
+            if {$y1 eq $low && $y2 eq $high} {
+                if {$x1 eq "0.000"} {incr left}
+                if {$x2 eq $width} {incr right}
+            }
+        }
+        lappend found $left $right
+    }
+    set found
+} -result {1 1 1 1 1 1}
 
-test template-rails {rails are 0.44 um wide at y = 0, 3.78 and 7.56} -body {
-    list $vultar::T(rail_width) $vultar::T(vss_low_y) $vultar::T(vdd_y) $vultar::T(vss_high_y)
-} -result {0.44 0.0 3.78 7.56}
-
-test template-nwell {NWell spans 1.75 to 5.81 um} -body {
-    list $vultar::T(nwell_low) $vultar::T(nwell_high)
-} -result {1.75 5.81}
+test template-nwell {the built cell's NWell spans the template's band and overhangs both side edges} -setup {
+    need_views
+} -body {
+    lassign [gds_boxes [cell_gds vultar_binv_1] 189 4] top boundary
+    set width [lindex $boundary 0 2]
+    lassign [gds_boxes [cell_gds vultar_binv_1] 31 0] top wells
+    set edges {}
+    foreach box $wells {
+        lassign $box x1 y1 x2 y2
+        lappend edges [expr {$y1 == $vultar::T(nwell_low) && $y2 == $vultar::T(nwell_high)}] \
+            [expr {abs($x1 + $vultar::T(nwell_overhang)) < 1e-6 || abs($x2 - $width - $vultar::T(nwell_overhang)) < 1e-6}]
+    }
+    set edges
+} -result {1 1 1 1}
 
 test template-site-lef {the site LEF has the template's size} -body {
     set handle [open [file join $root tech vultar_site.lef]]
@@ -166,17 +238,116 @@ test binv-defaults {default parameters write a GDS} -setup {
     file delete [cell_gds test_binv_ok]
 } -result 1
 
-test binv-row-edge {w_mn2 = 0.74 um fits its row} -setup {
+test binv-row-edge {w_mnf = 0.74 um, its row's limit, gives a GDS clean in Magic's DRC} -setup {
     need_views
     file delete [cell_gds test_binv_edge]
 } -body {
-    lassign [binv_run test_binv_edge {w_mn2 0.74}] code output
+    lassign [binv_run test_binv_edge {w_mnf 0.74}] code output
     if {$code} {
         return [message_line $output layout:]
     }
     file exists [cell_gds test_binv_edge]
 } -cleanup {
     file delete [cell_gds test_binv_edge]
+} -result 1
+
+test binv-row-past {w_mnf = 0.745 um, just past its row's limit, stops the generator} -body {
+    binv_bad {w_mnf 0.745}
+} -match glob -result {1 0 {*w_mnf = 0.745 um does not fit its row (at most 0.740 um)*}}
+
+# MAGIC ERRORS
+
+test binv-nx-up-two {nx_up = 2 gives a GDS clean in Magic's DRC} -setup {
+    need_views
+    file delete [cell_gds test_binv_up]
+} -body {
+    lassign [binv_run test_binv_up {nx_up 2}] code output
+    list $code [file exists [cell_gds test_binv_up]] [string match "*magic drc: 0 errors in test_binv_up*" $output]
+} -cleanup {
+    file delete [cell_gds test_binv_up]
+} -result {0 1 1}
+
+test binv-nx-down-two {nx_down = 2 gives a GDS clean in Magic's DRC} -setup {
+    need_views
+    file delete [cell_gds test_binv_down]
+} -body {
+    lassign [binv_run test_binv_down {nx_down 2}] code output
+    list $code [file exists [cell_gds test_binv_down]] [string match "*magic drc: 0 errors in test_binv_down*" $output]
+} -cleanup {
+    file delete [cell_gds test_binv_down]
+} -result {0 1 1}
+
+test magic-drc-length {a gate length of 0.5 um gives 4 errors in Magic's DRC and no GDS} -setup {
+    need_views
+} -body {
+    binv_bad {length 0.5}
+} -match glob -result {1 0 {*magic drc: 4 errors in test_binv_bad, so no GDS was written*}}
+
+test magic-drc-narrow {every width at 0.15 um gives 36 errors in Magic's DRC and no GDS} -setup {
+    need_views
+} -body {
+    binv_bad {w_mp1 0.15 w_mn1 0.15 w_upper_p 0.15 w_upper_n 0.15 w_stack 0.15 w_mn2 0.15 w_mpf 0.15 w_mnf 0.15}
+} -match glob -result {1 0 {*magic drc: 36 errors in test_binv_bad, so no GDS was written*}}
+
+test magic-truncated-npn {a truncated npn13G2 GDS stops make views and leaves no GDS or LEF} -setup {
+    need_views
+    set folder [project_copy truncated]
+} -body {
+    set path [file join $folder build npn npn13G2_nx1_1.gds]
+    set handle [open $path rb]
+    set head [read $handle 200]
+    close $handle
+    set handle [open $path wb]
+    puts -nonewline $handle $head
+    close $handle
+    lassign [make_views $folder] code left output
+    list [expr {$code != 0}] $left [string match "*Unexpected EOF*" $output]
+} -result {1 0 1}
+
+test magic-nokit {a kit folder named nokit stops make views, and the right kit then builds} -setup {
+    need_views
+    set folder [project_copy nokit]
+} -body {
+    lassign [make_views $folder PDK_ROOT=[file join $folder nokit]] code left output
+    set first [list [expr {$code != 0}] $left [string match "*not ihp-sg13g2*" $output]]
+    lassign [make_views $folder] code left output
+    set gds [file join $folder build gds vultar_binv_1.gds]
+    list {*}$first $code [expr {[file exists $gds] && [file size $gds] > 0}]
+} -result {1 0 1 0 1}
+
+# MAGIC LOG
+
+test magic-log-clean {a log without errors passes} -body {
+    magic_log::problems [log_case clean $clean_log]
+} -result {}
+
+test magic-log-eof {a truncated GDS read is an error} -body {
+    magic_log::problems [log_case eof "$clean_log\nError while reading cell \"npn13G2_nx1_1\" (byte position 200): Unexpected EOF.\n"]
+} -result {{Error while reading cell "npn13G2_nx1_1" (byte position 200): Unexpected EOF.}}
+
+test magic-log-layer {an unknown layer is an error} -body {
+    magic_log::problems [log_case layer "$clean_log\nUnrecognized layer: pdiff\n"]
+} -result {{Unrecognized layer: pdiff}}
+
+test magic-log-feedback {a CIF conflict reported as feedback is an error} -body {
+    magic_log::problems [log_case feedback "$clean_log\n2 problems occurred.  See feedback entries.\n"]
+} -result {{2 problems occurred.  See feedback entries.}}
+
+test magic-log-one-drc {one error in Magic's DRC is an error} -body {
+    magic_log::problems [log_case one_drc [string map {"0 errors" "1 errors"} $clean_log]]
+} -result {{magic drc: 1 errors in vultar_binv_1}}
+
+test magic-log-missing {a missing log fails} -body {
+    magic_log::problems [file join $scratch no_such.log]
+} -returnCodes error -match glob -result {magic log *no_such.log is missing}
+
+test magic-log-empty {a log without Magic's banner fails} -body {
+    magic_log::problems [log_case empty ""]
+} -returnCodes error -match glob -result {*has no Magic banner*}
+
+test magic-log-script {the script exits 1 on a log with an error} -body {
+    set path [log_case script "$clean_log\nCalma output error:  Structure end definition not found\n"]
+    lindex [run_tool tclsh [file join $root layout magic_log.tcl] $path] 0
 } -result 1
 
 # NPN13G2 PCELL
@@ -191,7 +362,15 @@ test npn-zero {nx = 0 is refused} -body {
 
 test npn-word {a non-number nx is refused} -body {
     npn_bad nx=two out=[file join $scratch npn_bad npn.gds]
-} -match glob -result {1 {} {*nx must be a whole number*}}
+} -match glob -result {1 {} {*nx must be whole numbers separated by commas*}}
+
+test npn-list-word {a list with a non-number is refused} -body {
+    npn_bad nx=1,x out=[file join $scratch npn_bad npn.gds]
+} -match glob -result {1 {} {*nx must be whole numbers separated by commas*}}
+
+test npn-list-three {a list with nx = 3 is refused} -body {
+    npn_bad nx=1,3 out=[file join $scratch npn_bad npn.gds]
+} -match glob -result {1 {} {*nx = 3 is outside 1..2*}}
 
 test npn-no-out {a run without out= is refused} -body {
     npn_bad nx=1
@@ -214,6 +393,18 @@ test npn-two {nx = 2 gives two emitter windows} -body {
     }
     lrange [npn_summary $out] 0 1
 } -result {npn13G2_nx2 2}
+
+test npn-pair {nx = 1,2 places the second device's first emitter one pitch from the first device's} -body {
+    set out [file join $scratch npn_pair npn13G2_nx1_2.gds]
+    lassign [npn_run nx=1,2 out=$out] code output
+    if {$code} {
+        return [message_line $output npn13g2.py:]
+    }
+    lassign [gds_boxes $out 33 0] top windows
+    set lefts [lsort -real [lmap box $windows {lindex $box 0}]]
+    list $top [llength $windows] [format %.3f [expr {[lindex $lefts 1] - [lindex $lefts 0]}]] \
+        [format %.3f [expr {[lindex $lefts 2] - [lindex $lefts 1]}]]
+} -result [list npn13G2_nx1_2 3 [format %.3f $vultar::T(npn_pitch_x)] [format %.3f $vultar::T(npn_nx_step)]]
 
 # CLEANUP
 

@@ -20,16 +20,6 @@ proc rounded {rects} {
     lsort [lmap rect $rects {format {%.3f %.3f %.3f %.3f} {*}$rect}]
 }
 
-proc read_text {path} {
-    if {![file exists $path]} {
-        error "$path is missing; run make views before tclsh tests/all.tcl"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # The macro that lefout::macro writes, read back with lefout::parse
 proc macro_read {cell parsed} {
     set path [file join $::scratch $cell.macro.lef]
@@ -187,17 +177,6 @@ test macro-missing-pin {a port of the model without a pin is an error} -body {
     dict unset parsed pins Y
     lefout::macro vultar_binv_1 $parsed
 } -returnCodes error -result {write_lef: vultar_binv_1: port Y of the Verilog model has no pin in the layout}
-
-# LIBRARY LEF
-
-test lef-committed {lef/vultar.lef equals the built build/lef/vultar.lef} -body {
-    set built [read_text [file join $root build lef vultar.lef]]
-    set committed [read_text [file join $root lef vultar.lef]]
-    if {$built ne $committed} {
-        error "lef/vultar.lef differs from build/lef/vultar.lef; run make commit-views"
-    }
-    return same
-} -result same
 
 # WRITE_LEF IN MAGIC
 

@@ -35,4 +35,4 @@ proc gds_boxes {path layer datatype {cell ""}} {
     return [list [lindex $lines 0] [lrange $lines 1 end]]
 }
 
-set gds_shapes [file join [file dirname [file normalize [info script]]] gds_shapes.py]
+set gds_shapes [file join [file dirname [file dirname [file normalize [info script]]]] lef gds_shapes.py]

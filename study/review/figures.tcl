@@ -6,14 +6,25 @@ namespace eval review {
 # Figures of one run from its log as {figure {value unit}}, or an error
 proc review::figures {name log expected temperature} {
     set values [dict create]
+    set analyses 0
     foreach line [split $log \n] {
         if {[regexp $::review::error_pattern $line]} {
             error "$name: [string trim $line] (see build/review/$name.log)"
         }
-        if {[regexp {Doing analysis at TEMP = ([-0-9.]+)} $line all used_temperature]
-                && abs($used_temperature - $temperature) > 0.01} {
-            error "$name ran at $used_temperature C, not $temperature C"
+
+        # Temperature of every analysis
+        if {[regexp {Doing analysis at TEMP\s*=\s*(\S*)} $line all used_temperature]} {
+            if {![regexp $::review::number_pattern $used_temperature]} {
+                error "$name: analysis temperature is unreadable: [string trim $line]"
+            }
+            if {abs($used_temperature - $temperature) > 0.01} {
+                error "$name ran at $used_temperature C, not $temperature C"
+            }
+            incr analyses
+            continue
         }
+
+        # Figures
         if {![regexp {^figure\s+(\S+)\s+=\s*(.*)$} $line all figure rest]} {
             continue
         }
@@ -27,6 +38,9 @@ proc review::figures {name log expected temperature} {
             error "$name: figure $figure is printed twice"
         }
         dict set values $figure [list $value $unit]
+    }
+    if {$analyses == 0} {
+        error "$name: no \"Doing analysis at TEMP\" line, so its temperature cannot be checked (see build/review/$name.log)"
     }
     foreach figure $expected {
         if {![dict exists $values $figure]} {

@@ -1,5 +1,5 @@
 # Prints the name of a GDS cell, then the boxes of one of its layers, flattened, in um.
-# Run: python3 tests/gds_shapes.py FILE LAYER DATATYPE [CELL]; the top cell by default.
+# Run: python3 lef/gds_shapes.py FILE LAYER DATATYPE [CELL]; the top cell by default.
 
 import sys
 

@@ -11,8 +11,9 @@ A vultar cell is two sg13g2_stdcell rows tall (7.56 um) on its own site
 along the middle, with the kit's widths and positions, so a vultar cell abuts
 kit cells on both sides and shares their rails. Every cell carries its own
 ntap1 and ptap1 strips. The npn13G2 devices come unchanged from the kit's
-KLayout PCell and stand in a column between two MOS regions, one at each cell
-edge. The middle rail is cut over each emitter strip and carried round it on
+KLayout PCell and stand in a row between two MOS regions, one at each cell
+edge. Neighbouring devices share a ring bar, so the PCell step writes them as
+one cell for each pair of emitter counts. The middle rail is cut over each emitter strip and carried round it on
 Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each gap.
 
 The first cell is `vultar_binv_1`, a full-swing BiCMOS inverter (Q1 emitter
@@ -32,6 +33,12 @@ On a fresh machine of the project's kind, from the project's root:
 `.ci/run` does the same on two cores, after installing the Debian packages it
 needs, and writes `reports/ci_times.md`.
 
+Magic exits 0 after most errors, so every step that runs it passes its log
+through `layout/magic_log.tcl`, which fails on an unreadable GDS, an unknown
+layer, a CIF conflict or a DRC error and leaves no GDS or LEF behind. A cell
+script ends with `vultar::finish`, which writes the GDS only when Magic's DRC
+finds nothing.
+
 ## Tools
 
 | Tool | Use |
@@ -48,18 +55,30 @@ The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
 only `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows the run
 ends with `SIGNOFF OPEN`, and CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
+Where sign-off cannot judge the design, a `tool:` row in `signoff/pending`
+says so and a test of ours stands in:
+
+| Row | Stand-in |
+|---|---|
+| `vultar:lef:vultar_binv_1/size` (the middle rail is cut over each emitter) | `tests/lef_view.test` |
+| `project:tool:mirrored_stack` (the abutment check passed a cell that fails when mirrored about its VSS rail) | `tests/stack.test`, the kit's DRC deck on every cell stacked on itself |
+
+The planted faults are `[[fault]]` entries in `signoff/vultar.toml`, each a
+patch under `tests/faults/`. Sign-off applies each to a copy of the project
+and requires a check or one of our tests to fail.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `tech/` | template constants (`template.tcl`) and the site LEF |
-| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script |
+| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
 | `benches/` | ngspice decks that sign-off runs over the corners |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`, about 80 s) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
-| `tests/` | tcltest files, `cases/` (inputs written here), `faults/` (planted bugs) |
+| `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | cell datasheets and `design_review.rst` |
 | `reports/` | `ci_times.md` and its generator |
 
