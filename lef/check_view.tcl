@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] .. tech template.tcl]
+source [file join [file dirname [info script]] lefout.tcl]
 
 namespace eval lefview {
     variable shapes [file join [file dirname [file normalize [info script]]] gds_shapes.py]
@@ -51,29 +52,12 @@ proc lefview::joined {a b} {
     return [expr {min($ax2, $bx2) > max($ax1, $bx1) || min($ay2, $by2) > max($ay1, $by1)}]
 }
 
-# Parts of rect a outside rect b
-proc lefview::subtract {a b} {
-    if {![overlaps $a $b]} {
-        return [list $a]
-    }
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set parts {}
-    if {$ay1 < $by1} {lappend parts [list $ax1 $ay1 $ax2 $by1]}
-    if {$by2 < $ay2} {lappend parts [list $ax1 $by2 $ax2 $ay2]}
-    set y1 [expr {max($ay1, $by1)}]
-    set y2 [expr {min($ay2, $by2)}]
-    if {$ax1 < $bx1} {lappend parts [list $ax1 $y1 $bx1 $y2]}
-    if {$bx2 < $ax2} {lappend parts [list $bx2 $y1 $ax2 $y2]}
-    return $parts
-}
-
 # Parts of rects that no cover reaches
 proc lefview::uncovered {rects covers} {
     foreach cover $covers {
         set left {}
         foreach rect $rects {
-            lappend left {*}[subtract $rect $cover]
+            lappend left {*}[lefout::subtract $rect $cover]
         }
         set rects $left
     }
