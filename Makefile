@@ -30,8 +30,8 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(NPN)
 	@mkdir -p $(@D) build/logs
 	@rm -f $@
 	@$(MAGIC) layout/run.tcl cells/$*/$*.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
-	    || { grep -h "layout:" build/logs/$*.magic.log; rm -f $@; exit 1; }
-	@$(TCLSH) layout/magic_log.tcl build/logs/$*.magic.log || { rm -f $@; exit 1; }
+	    || { grep -h "layout:" build/logs/$*.magic.log; exit 1; }
+	@$(TCLSH) layout/magic_log.tcl build/logs/$*.magic.log
 	@grep -h "magic drc:" build/logs/$*.magic.log
 
 # LEF
@@ -39,8 +39,8 @@ build/lef/vultar.lef: $(GDS) lef/write_lef.tcl lef/lefout.tcl layout/magic_log.t
 	@mkdir -p $(@D) build/logs
 	@rm -f $@
 	@$(MAGIC) lef/write_lef.tcl $@ $(CELLS) </dev/null >build/logs/lef.magic.log 2>&1 \
-	    || { grep -h "write_lef:" build/logs/lef.magic.log; rm -f $@; exit 1; }
-	@$(TCLSH) layout/magic_log.tcl build/logs/lef.magic.log || { rm -f $@; exit 1; }
+	    || { grep -h "write_lef:" build/logs/lef.magic.log; exit 1; }
+	@$(TCLSH) layout/magic_log.tcl build/logs/lef.magic.log
 
 lef: build/lef/vultar.lef
 

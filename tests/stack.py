@@ -41,8 +41,12 @@ for path in sys.argv[2:]:
         fail(f"{path} holds no cell {name}")
     target = layout.create_cell(name)
     target.copy_tree(cell)
-    width = cell.dbbox().width()
-    height = 7.56
+    # Placed by the prBoundary, because NWell overhangs the side edges
+    boundary = source.find_layer(189, 4)
+    if boundary is None or cell.dbbox_per_layer(boundary).empty():
+        fail(f"{path} has no prBoundary (189/4) in {name}")
+    width = cell.dbbox_per_layer(boundary).width()
+    height = cell.dbbox_per_layer(boundary).height()
     placements = [
         [db.DTrans(x, 0.0), db.DTrans(x, height)],
         [db.DTrans(x + width + 5.0, 0.0), db.DTrans(db.DTrans.M0, x + width + 5.0, 2 * height)],
