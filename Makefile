@@ -20,9 +20,11 @@ all: views
 views: $(GDS) build/lef/vultar.lef
 
 # NPN13G2 PCELLS, one cell for each pair of devices that share a ring bar
+# Each run gets its own TMPDIR, because the kit's PCell library writes and
+# removes fixed file names there while it loads, and parallel runs collide.
 build/npn/npn13G2_nx%.gds: layout/npn13g2.py tech/template.tcl
-	@mkdir -p $(@D)
-	$(KLAYOUT) -rd nx=$(subst _,$(comma),$*) -rd out=$@ -r layout/npn13g2.py
+	@mkdir -p $(@D) build/tmp/npn_$*
+	TMPDIR=$(abspath build/tmp/npn_$*) $(KLAYOUT) -rd nx=$(subst _,$(comma),$*) -rd out=$@ -r layout/npn13g2.py
 
 # CELL LAYOUTS
 .SECONDEXPANSION:

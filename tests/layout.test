@@ -54,7 +54,9 @@ proc npn_run {args} {
     foreach definition $args {
         lappend options -rd $definition
     }
-    return [run_tool env KLAYOUT_PATH=[file join $kit libs.tech klayout] \
+    set temporary [file join $::scratch npn_tmp]
+    file mkdir $temporary
+    return [run_tool env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary \
         klayout -zz {*}$options -r [file join $root layout npn13g2.py]]
 }
 
