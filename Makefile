@@ -12,10 +12,17 @@ NPN      := $(foreach up,1 2,$(foreach down,1 2,build/npn/npn13G2_nx$(up)_$(down
 LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl layout/magic_log.tcl
 comma    := ,
 
-.PHONY: all views timed-views lef commit-views test unit signoff pending clean
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
+RESULTS  := $(CELLS:%=build/char/%.result)
+LIBS     := $(CORNERS:%=build/lib/vultar_%.lib)
+SUPPLY   := $(CORNERS:%=build/reports/supply_%.csv)
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+CHAR     := char/char.tcl char/spice.tcl char/corners.tcl char/cells.tcl signoff/vultar.limits.toml
+
+.PHONY: all views timed-views lef characterise timed-characterise commit-views test unit signoff pending clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views characterise
 
 views: $(GDS) build/lef/vultar.lef
 
@@ -46,9 +53,37 @@ build/lef/vultar.lef: $(GDS) lef/write_lef.tcl lef/lefout.tcl layout/magic_log.t
 
 lef: build/lef/vultar.lef
 
+# EXTRACTION AND CHARACTERISATION
+build/extracted/%.spice: build/gds/%.gds build/lef/vultar.lef signoff/vultar.toml
+	@mkdir -p $(@D) build/logs
+	@signoff extract signoff/vultar.toml $* >build/logs/$*.extract.log 2>&1 || { cat build/logs/$*.extract.log; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/char/%.result: build/extracted/%.spice $(CHAR)
+	@mkdir -p $(@D)
+	$(TCLSH) char/char.tcl $* $< $@
+
+build/lib/vultar_%.lib: $(RESULTS) char/liberty.tcl build/lef/vultar.lef
+	$(TCLSH) char/liberty.tcl lib $* build/lef/vultar.lef $@ $(RESULTS)
+
+build/reports/supply_%.csv: $(RESULTS) char/liberty.tcl
+	$(TCLSH) char/liberty.tcl supply $* $@ $(RESULTS)
+
+build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl
+	$(TCLSH) char/liberty.tcl verilog $* $< $@
+
+characterise: $(LIBS) $(SUPPLY) $(VERILOG)
+
+timed-characterise:
+	@$(call TIMED,$(MAKE) -j2 characterise,characterise)
+
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
-commit-views: build/lef/vultar.lef
+commit-views: build/lef/vultar.lef characterise
 	cp build/lef/vultar.lef lef/vultar.lef
+	mkdir -p lib reports
+	cp $(LIBS) lib/
+	cp $(SUPPLY) reports/
+	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 # TESTS AND SIGN-OFF
 test: unit signoff
@@ -60,10 +95,10 @@ TIMED = mkdir -p build/times; start=$$(date +%s%N); status=0; $(1) || status=$$?
 timed-views:
 	@$(call TIMED,$(MAKE) -j2 views,views)
 
-unit: views
+unit: views characterise
 	@$(call TIMED,$(TCLSH) tests/all.tcl,unit)
 
-signoff: views
+signoff: views characterise
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
 	@$(call TIMED,signoff run signoff/vultar.toml,signoff)

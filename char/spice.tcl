@@ -64,7 +64,7 @@ proc spice::launch {} {
     while {[llength [dict get $state queue]] && [dict size [dict get $state running]] < [dict get $state parallel]} {
         set queue [lassign [dict get $state queue] folder]
         dict set state queue $queue
-        set command [list env -u SPICE_USERINIT_DIR PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        set command [list env -u SPICE_USERINIT_DIR PDK_ROOT=[file dirname [kit]] PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
             sh -c {cd "$1" && exec ngspice -b top.sp} run $folder]
         set channel [open |[concat $command [list < /dev/null 2>@1]] r]
         fconfigure $channel -blocking 0

@@ -2,10 +2,17 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set kit [file join $pdk_root ihp-sg13g2]
+source [file join $root char corners.tcl]
+source [file join $root char spice.tcl]
+corners::load [file join $root signoff vultar.limits.toml]
 set scratch [file join $root build tests benches]
 file mkdir $scratch
+
+# The kit's .spiceinit reads PDK_ROOT from the environment of ngspice
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set kit [spice::kit]
 
 set quiescent_figures {iq_low_ua iq_high_ua}
 set swing_figures {q2_end q1_end q2_bottom_v q1_top_v q1_ic_peak q2_ic_peak q1_ic_ma q2_ic_ma
@@ -16,11 +23,7 @@ set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 # Runs one bench deck on the given netlists and returns the ngspice log
 proc bench_log {name deck netlists params {models {}}} {
-    global root kit pdk_root scratch
-    set folder [file join $scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $kit libs.tech ngspice .spiceinit] $folder
+    global root scratch
     set text "* $name\n"
     foreach {param value} $params {
         append text ".param $param = $value\n"
@@ -31,19 +34,9 @@ proc bench_log {name deck netlists params {models {}}} {
         append text ".include [file join $root $netlist]\n"
     }
     append text ".include [file join $root benches $deck]\n.end\n"
-    set handle [open [file join $folder top.sp] w]
-    puts $handle $text
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env -u SPICE_USERINIT_DIR PDK_ROOT=$pdk_root PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-        ngspice -b top.sp >& run.log << ""}]
-    cd $here
-    set handle [open [file join $folder run.log]]
-    set log [read $handle]
-    close $handle
-    if {$status || [regexp -nocase {\merror\M} $log]} {
-        error "bench $name failed: [string range $log 0 400]"
+    set folder [spice::prepare [file join $scratch $name] $text]
+    if {[catch {spice::run $folder} log]} {
+        error "bench $name failed: $log"
     }
     return $log
 }
@@ -100,7 +93,7 @@ proc swing_stub {name} {
     return [run_bench $name binv_swing.sp {tests/cases/swing_stub.sp} {vdd 1.2} $::swing_figures]
 }
 
-set tt_models ".lib cornerMOSlv.lib mos_tt\n.lib cornerHBT.lib hbt_typ\n.temp 25\n"
+set tt_models [corners::models typ_1p20V_25C $kit]
 
 # QUIESCENT BENCH
 test quiescent-1 {each input state is read into its own figure} -body {

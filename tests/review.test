@@ -44,12 +44,12 @@ test review-8 {a missing figure fails} -body {
 
 test review-9 {a NaN figure fails} -body {
     review::figures run_typ "$log\nfigure q_rise_110p = nan C" {q_rise_10p q_fall_10p q_rise_110p} 25
-} -returnCodes error -result {run_typ: figure q_rise_110p = nan C (see build/review/run_typ.log)}
+} -returnCodes error -result {run_typ: figure q_rise_110p = nan C (see build/review/run_typ/run.log)}
 
 test review-10 {a NaN measurement outside the figure lines fails} -body {
     review::figures run_typ "$log\ncharge              =  nan from=  1.10000e-10 to=  3.10000e-09" \
         {q_rise_10p q_fall_10p} 25
-} -returnCodes error -result {run_typ: charge              =  nan from=  1.10000e-10 to=  3.10000e-09 (see build/review/run_typ.log)}
+} -returnCodes error -result {run_typ: charge              =  nan from=  1.10000e-10 to=  3.10000e-09 (see build/review/run_typ/run.log)}
 
 # TEMPERATURE
 
@@ -80,7 +80,7 @@ test review-15 {every analysis of a run is checked} -body {
 
 test review-16 {a log without an analysis temperature fails} -body {
     review::figures run_typ "figure q_rise_10p = 2.59e-14 C" {q_rise_10p} 25
-} -returnCodes error -result {run_typ: no "Doing analysis at TEMP" line, so its temperature cannot be checked (see build/review/run_typ.log)}
+} -returnCodes error -result {run_typ: no "Doing analysis at TEMP" line, so its temperature cannot be checked (see build/review/run_typ/run.log)}
 
 test review-17 {an unreadable analysis temperature fails} -body {
     review::figures run_typ [log_at 2-5.000000] {q_rise_10p} 25

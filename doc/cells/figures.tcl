@@ -2,13 +2,19 @@
 # Usage: tclsh doc/cells/figures.tcl CELL BENCH OUT
 
 namespace eval figures {
-    variable corners {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable corners {}
     variable needed {q1_top_v q2_bottom_v q1_vce_max_v q2_vce_max_v q1_veb_rev_v q2_veb_rev_v q1_ic_ma q2_ic_ma}
 
     # Breakdown limits of npn13G2, process specification section 3.1 (minimum values)
     variable bvceo 1.4
     variable bvebo 1.0
 }
+
+# CORNERS
+source [file join $figures::root char corners.tcl]
+corners::load [file join $figures::root signoff vultar.limits.toml]
+set figures::corners [corners::names]
 
 # PARSING
 

@@ -9,7 +9,7 @@ proc review::figures {name log expected temperature} {
     set analyses 0
     foreach line [split $log \n] {
         if {[regexp $::review::error_pattern $line]} {
-            error "$name: [string trim $line] (see build/review/$name.log)"
+            error "$name: [string trim $line] (see build/review/$name/run.log)"
         }
 
         # Temperature of every analysis
@@ -40,11 +40,11 @@ proc review::figures {name log expected temperature} {
         dict set values $figure [list $value $unit]
     }
     if {$analyses == 0} {
-        error "$name: no \"Doing analysis at TEMP\" line, so its temperature cannot be checked (see build/review/$name.log)"
+        error "$name: no \"Doing analysis at TEMP\" line, so its temperature cannot be checked (see build/review/$name/run.log)"
     }
     foreach figure $expected {
         if {![dict exists $values $figure]} {
-            error "$name: figure $figure is missing (see build/review/$name.log)"
+            error "$name: figure $figure is missing (see build/review/$name/run.log)"
         }
     }
     return $values

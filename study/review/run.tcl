@@ -1,15 +1,17 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 set scratch [file join $root build review]
+set extracted [file join $root build extracted vultar_binv_1.spice]
+set layout [file join $root build gds vultar_binv_1.gds]
+source [file join $root char corners.tcl]
+source [file join $root char spice.tcl]
+source [file join $here figures.tcl]
+file delete -force [file join $scratch results.txt] [file join $scratch results.part]
+
+# The kit's .spiceinit reads PDK_ROOT from the environment of ngspice
 if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
-set spice [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-set extracted [file join $root build extracted vultar_binv_1.spice]
-set layout [file join $root build gds vultar_binv_1.gds]
-set parallel 4
-source [file join $here figures.tcl]
-file delete -force [file join $scratch results.txt] [file join $scratch results.part]
 
 proc fail {message} {
     puts stderr "review: $message"
@@ -32,12 +34,31 @@ proc grid {names suffixes} {
     return $figures
 }
 
+# The decks include their netlists by paths relative to build/review, one
+# level above each run folder, so those paths are made absolute here.
+proc deck_text {path} {
+    global scratch
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set text ""
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line all file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file normalize [file join $scratch $file]]"
+        }
+        append text $line\n
+    }
+    return $text
+}
+
 # CORNERS
-# name, MOS section, HBT section, vdd, temperature
-set corners {
-    typ  {mos_tt hbt_typ 1.20 25}
-    slow {mos_ss hbt_wcs 1.08 125}
-    fast {mos_ff hbt_bcs 1.32 -40}
+# Sign-off's corner table, each corner under its short name (typ, slow, fast)
+if {[catch {corners::load [file join $root signoff vultar.limits.toml]} message]} {
+    fail $message
+}
+set corners [dict create]
+foreach corner [corners::names] {
+    dict set corners [corners::short $corner] $corner
 }
 
 # RUNS
@@ -58,12 +79,17 @@ foreach tool {ngspice signoff} {
         fail "$tool is not on PATH"
     }
 }
-need [file join $spice .spiceinit]
-need [file join $spice models cornerMOSlv.lib]
-need [file join $spice models cornerHBT.lib]
+if {[catch {spice::kit} kit]} {
+    fail $kit
+}
 need [file join $root cells vultar_binv_1 vultar_binv_1.spice]
 foreach {deck used figures} $runs {
     need [file join $here $deck.sp]
+    foreach short $used {
+        if {![dict exists $corners $short]} {
+            fail "signoff/vultar.limits.toml has no $short corner"
+        }
+    }
 }
 
 # EXTRACTED NETLIST
@@ -78,102 +104,49 @@ if {![file exists $extracted] || ([file exists $layout] && [file mtime $layout] 
 }
 need $extracted
 
-# SCRATCH FOLDER
-file mkdir $scratch
-file copy -force [file join $spice .spiceinit] $scratch
-cd $scratch
-set ::env(PDK) ihp-sg13g2
-set ::env(OMP_NUM_THREADS) 1
-unset -nocomplain ::env(SPICE_USERINIT_DIR)
-
-# TOP FILES
-set queue {}
+# RUN FOLDERS
+set folders {}
 foreach {deck used figures} $runs {
-    foreach corner $used {
-        lassign [dict get $corners $corner] mos hbt vdd temperature
-        set name ${deck}_$corner
-        set handle [open $name.sp w]
-        puts $handle "* $deck at $corner"
-        puts $handle ".lib [file join $spice models cornerMOSlv.lib] $mos"
-        puts $handle ".lib [file join $spice models cornerHBT.lib] $hbt"
-        puts $handle ".temp $temperature"
-        puts $handle ".param vdd = $vdd"
-        puts $handle ".control\nset num_threads=1\n.endc"
-        puts $handle ".include [file join $here $deck.sp]"
-        puts $handle ".end"
-        close $handle
-        lappend queue $name
+    set text [deck_text [file join $here $deck.sp]]
+    foreach short $used {
+        set corner [dict get $corners $short]
+        set top "* $deck at $corner\n"
+        append top [corners::models $corner $kit]
+        append top ".param vdd = [corners::get $corner vdd]\n"
+        append top ".control\nset num_threads=1\n.endc\n"
+        append top $text
+        lappend folders [spice::prepare [file join $scratch ${deck}_$short] $top]
     }
 }
 
-# RUN AT MOST FOUR AT ONCE
-proc start {} {
-    global queue running parallel
-    while {[llength $queue] > 0 && [dict size $running] < $parallel && ![info exists ::failed]} {
-        set queue [lassign $queue name]
-        set channel [open |[list ngspice -b $name.sp 2>@1] r]
-        fconfigure $channel -blocking 0
-        dict set running $channel [list $name [clock milliseconds]]
-        set ::log($name) ""
-        fileevent $channel readable [list collect $channel]
-    }
-    if {[dict size $running] == 0} {
-        set ::done 1
-    }
-}
-
-proc collect {channel} {
-    global running
-    lassign [dict get $running $channel] name began
-    append ::log($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    dict unset running $channel
-    set handle [open $name.log w]
-    puts -nonewline $handle $::log($name)
-    close $handle
-    puts [format "%-24s %6.1f s" $name [expr {([clock milliseconds] - $began) / 1000.0}]]
-    if {$status} {
-        set first [lsearch -inline -regexp [split $::log($name) \n] $::review::error_pattern]
-        lappend ::failed "$name: ngspice failed ([string trim [expr {$first eq "" ? $message : $first}]]), see build/review/$name.log"
-    }
-    start
-}
-
+# SIMULATION
 set began [clock milliseconds]
-set running [dict create]
-start
-if {![info exists done]} {
-    vwait done
-}
-if {[info exists failed]} {
-    fail [join $failed \n]
+if {[catch {spice::run_all $folders [spice::cores]} logs]} {
+    fail $logs
 }
 
 # FIGURES
 set results ""
 foreach {deck used figures} $runs {
-    foreach corner $used {
-        set name ${deck}_$corner
-        set temperature [lindex [dict get $corners $corner] 3]
-        if {[catch {review::figures $name $log($name) $figures $temperature} values]} {
+    foreach short $used {
+        set name ${deck}_$short
+        set log [dict get $logs [file join $scratch $name]]
+        set temperature [corners::get [dict get $corners $short] temp]
+        if {[catch {review::figures $name $log $figures $temperature} values]} {
             fail $values
         }
         foreach figure $figures {
             lassign [dict get $values $figure] value unit
-            append results "$deck $corner $figure = [format %.4g $value] $unit\n"
+            append results "$deck $short $figure = [format %.4g $value] $unit\n"
         }
     }
 }
 
 # RESULTS
-set handle [open results.part w]
+set handle [open [file join $scratch results.part] w]
 puts -nonewline $handle $results
 close $handle
-file rename -force results.part results.txt
+file rename -force [file join $scratch results.part] [file join $scratch results.txt]
 puts [format "%d runs, %d figures in %.1f s, written to build/review/results.txt" \
-    [llength [array names log]] [llength [split [string trim $results] \n]] \
+    [dict size $logs] [llength [split [string trim $results] \n]] \
     [expr {([clock milliseconds] - $began) / 1000.0}]]

@@ -1,0 +1,376 @@
+set char_folder [file dirname [file normalize [info script]]]
+source [file join $char_folder char.tcl]
+source [file join $char_folder cells.tcl]
+
+namespace eval liberty {
+    variable generator char/liberty.tcl
+    variable library_prefix vultar
+
+    # Verilog specify delays are the typical table's entry at this transition
+    # and load index, the middle of the grid
+    variable specify_transition_index 3
+    variable specify_load_index 3
+
+    # Supply figures of each timing group as user-defined attributes: name,
+    # table of the characteriser, unit
+    variable supply_attributes {
+        vultar_ipeak_vdd_rise_ma ipeak_vdd_rise
+        vultar_ipeak_vdd_fall_ma ipeak_vdd_fall
+        vultar_ipeak_vss_rise_ma ipeak_vss_rise
+        vultar_ipeak_vss_fall_ma ipeak_vss_fall
+        vultar_charge_vdd_rise_fc charge_vdd_rise
+        vultar_charge_vdd_fall_fc charge_vdd_fall
+    }
+}
+
+proc liberty::fail {message} {
+    error "liberty: $message"
+}
+
+proc liberty::number {value} {
+    return [format %.6g $value]
+}
+
+proc liberty::index {values} {
+    return "\"[join [lmap value $values {number $value}] {, }]\""
+}
+
+# AREA FROM THE LEF
+
+proc liberty::lef_sizes {path} {
+    set sizes {}
+    set macro ""
+    foreach line [split [char::read_text $path] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line all name]} {
+            set macro $name
+        } elseif {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line all width height]} {
+            if {![string is double -strict $width] || ![string is double -strict $height]} {
+                fail "$path: unreadable SIZE of $macro: [string trim $line]"
+            }
+            dict set sizes $macro [list $width $height]
+        }
+    }
+    return $sizes
+}
+
+# TEXT
+
+proc liberty::table {indent name template transitions loads rows} {
+    set pad [string repeat " " $indent]
+    set text "$pad$name ($template) {\n"
+    append text "$pad  index_1 ([index $transitions]);\n"
+    append text "$pad  index_2 ([index $loads]);\n"
+    append text "$pad  values ( \\\n"
+    set lines {}
+    foreach row $rows {
+        lappend lines "$pad    [index $row]"
+    }
+    append text "[join $lines ", \\\n"] \\\n"
+    append text "$pad  );\n$pad}\n"
+    return $text
+}
+
+proc liberty::cell_text {result corner area} {
+    set name [dict get $result cell]
+    set data [dict get $result corners $corner]
+    set transitions [dict get $result transitions]
+    set loads [dict get $result loads]
+    set size [llength $transitions]x[llength $loads]
+    set leakage [dict get $data leakage]
+    set values [dict values $leakage]
+    set average [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+
+    set text "  cell ($name) {\n"
+    append text "    area : [number $area];\n"
+    append text "    cell_leakage_power : [number $average];\n"
+    foreach {condition value} $leakage {
+        append text "    leakage_power () {\n      value : [number $value];\n      when : \"$condition\";\n    }\n"
+    }
+    foreach pin [dict get $result outputs] {
+        append text "    pin ($pin) {\n"
+        append text "      direction : \"output\";\n"
+        append text "      function : \"[dict get $result functions $pin]\";\n"
+        append text "      min_capacitance : [number [lindex $loads 0]];\n"
+        append text "      max_capacitance : [number [dict get $result max_capacitance]];\n"
+        foreach arc [dict get $data arcs] {
+            if {[dict get $arc output] ne $pin} {
+                continue
+            }
+            set tables [dict get $arc tables]
+            append text "      timing () {\n"
+            append text "        related_pin : \"[dict get $arc related]\";\n"
+            if {[dict get $arc when] ne ""} {
+                append text "        when : \"[dict get $arc when]\";\n"
+                append text "        sdf_cond : \"[dict get $arc when]\";\n"
+            }
+            append text "        timing_sense : [dict get $arc sense];\n"
+            append text "        timing_type : combinational;\n"
+            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                append text [table 8 $kind delay_$size $transitions $loads [dict get $tables $kind]]
+            }
+            variable supply_attributes
+            foreach {attribute kind} $supply_attributes {
+                set rows [lmap row [dict get $tables $kind] {join [lmap value $row {number $value}] {, }}]
+                append text "        $attribute : \"[join $rows { ; }]\";\n"
+            }
+            append text "      }\n"
+            append text "      internal_power () {\n"
+            append text "        related_pin : \"[dict get $arc related]\";\n"
+            if {[dict get $arc when] ne ""} {
+                append text "        when : \"[dict get $arc when]\";\n"
+            }
+            foreach kind {rise_power fall_power} {
+                append text [table 8 $kind energy_$size $transitions $loads [dict get $tables $kind]]
+            }
+            append text "      }\n"
+        }
+        append text "    }\n"
+    }
+    foreach pin [dict get $result inputs] {
+        set capacitance [dict get $data capacitance $pin]
+        append text "    pin ($pin) {\n"
+        append text "      direction : \"input\";\n"
+        append text "      max_transition : [number [lindex $transitions end]];\n"
+        append text "      capacitance : [number [dict get $capacitance capacitance]];\n"
+        append text "      rise_capacitance : [number [dict get $capacitance rise]];\n"
+        append text "      fall_capacitance : [number [dict get $capacitance fall]];\n"
+        append text "    }\n"
+    }
+    append text "  }\n"
+    return $text
+}
+
+proc liberty::library_text {corner results sizes} {
+    variable generator
+    variable library_prefix
+    set vdd [corners::get $corner vdd]
+    set temp [corners::get $corner temp]
+    set name ${library_prefix}_$corner
+    set text "/* Generated by $generator from the results of char/char.tcl at $corner. Do not edit. */\n"
+    append text "library ($name) {\n"
+    append text "  comment : \"vultar double-height BiCMOS cells for ihp-sg13g2, characterised on extracted netlists\";\n"
+    foreach line {
+        {delay_model : table_lookup;}
+        {capacitive_load_unit (1,pf);}
+        {current_unit : "1uA";}
+        {leakage_power_unit : "1pW";}
+        {pulling_resistance_unit : "1kohm";}
+        {time_unit : "1ns";}
+        {voltage_unit : "1V";}
+        {default_cell_leakage_power : 0;}
+        {default_fanout_load : 1;}
+        {default_inout_pin_cap : 0.006;}
+        {default_input_pin_cap : 0.006;}
+        {default_leakage_power_density : 0;}
+        {default_output_pin_cap : 0;}
+        {input_threshold_pct_fall : 50;}
+        {input_threshold_pct_rise : 50;}
+        {output_threshold_pct_fall : 50;}
+        {output_threshold_pct_rise : 50;}
+        {slew_derate_from_library : 1;}
+        {slew_lower_threshold_pct_fall : 20;}
+        {slew_lower_threshold_pct_rise : 20;}
+        {slew_upper_threshold_pct_fall : 80;}
+        {slew_upper_threshold_pct_rise : 80;}
+        {nom_process : 1;}
+    } {
+        append text "  $line\n"
+    }
+    append text "  nom_temperature : [number $temp];\n"
+    append text "  nom_voltage : [number $vdd];\n"
+    append text "  operating_conditions ($name) {\n    process : 1;\n    temperature : [number $temp];\n    voltage : [number $vdd];\n  }\n"
+    append text "  default_operating_conditions : $name;\n"
+    variable supply_attributes
+    foreach {attribute kind} $supply_attributes {
+        append text "  define ($attribute, timing, string);\n"
+    }
+
+    set templates {}
+    foreach result $results {
+        set transitions [dict get $result transitions]
+        set loads [dict get $result loads]
+        set size [llength $transitions]x[llength $loads]
+        if {$size in $templates} {
+            continue
+        }
+        lappend templates $size
+        foreach {kind template variable} {lu_table_template delay input_net_transition power_lut_template energy input_transition_time} {
+            append text "  $kind (${template}_$size) {\n"
+            append text "    variable_1 : $variable;\n"
+            append text "    variable_2 : total_output_net_capacitance;\n"
+            append text "    index_1 ([index $transitions]);\n"
+            append text "    index_2 ([index $loads]);\n"
+            append text "  }\n"
+        }
+    }
+    foreach result $results {
+        set cell [dict get $result cell]
+        if {![dict exists $result corners $corner]} {
+            fail "$cell was not characterised at $corner"
+        }
+        if {![dict exists $sizes $cell]} {
+            fail "the LEF has no SIZE for $cell, so its area is unknown"
+        }
+        lassign [dict get $sizes $cell] width height
+        append text [cell_text $result $corner [expr {$width * $height}]]
+    }
+    append text "}\n"
+    return $text
+}
+
+# SUPPLY FIGURES
+
+proc liberty::supply_text {corner results} {
+    variable generator
+    set text "# Generated by $generator from the results of char/char.tcl at $corner. Do not edit.\n"
+    append text "cell,pin,related_pin,when,output_edge,transition_ns,load_pf,delay_ns,slew_ns,ipeak_vdd_ma,ipeak_vss_ma,charge_vdd_fc,ic_peak_ma\n"
+    foreach result $results {
+        foreach arc [dict get $result corners $corner arcs] {
+            foreach row [dict get $arc supply] {
+                set fields [list [dict get $result cell] [dict get $arc output] [dict get $arc related] [dict get $row when] \
+                    [dict get $row edge] [number [dict get $row transition]] [number [dict get $row load]]]
+                foreach key {delay slew ivdd ivss charge ic} {
+                    lappend fields [format %.5g [dict get $row $key]]
+                }
+                append text [join $fields ,]\n
+            }
+        }
+    }
+    return $text
+}
+
+# VERILOG
+
+proc liberty::verilog_expression {function} {
+    return [string map {! ~ * & + |} $function]
+}
+
+# Typical delays of each arc as {related {rise fall}}, read back from the Liberty
+proc liberty::specify_delays {liberty_text cell} {
+    variable specify_transition_index
+    variable specify_load_index
+    set start [string first "  cell ($cell) \{" $liberty_text]
+    if {$start < 0} {
+        fail "the typical Liberty has no cell $cell"
+    }
+    set end [string first "\n  cell (" $liberty_text [expr {$start + 1}]]
+    set body [string range $liberty_text $start [expr {$end < 0 ? "end" : $end}]]
+    set delays {}
+    set timing_blocks [regexp -all -inline -indices {timing \(\) \{} $body]
+    foreach block $timing_blocks {
+        set from [lindex $block 0]
+        set chunk [string range $body $from [expr {[string first "internal_power" $body $from] - 1}]]
+        if {![regexp {related_pin : "(\w+)"} $chunk all related]} {
+            fail "a timing group of $cell has no related_pin"
+        }
+        set pair {}
+        foreach kind {cell_rise cell_fall} {
+            set pattern [format {%s \([^)]*\) \{.*?values \((.*?)\);} $kind]
+            if {![regexp $pattern $chunk all values]} {
+                fail "a timing group of $cell has no $kind table"
+            }
+            set rows [regexp -all -inline {"[^"]*"} $values]
+            set row [string trim [lindex $rows $specify_transition_index] \"]
+            set value [string trim [lindex [split $row ,] $specify_load_index]]
+            if {![string is double -strict $value]} {
+                fail "$kind of $cell has no number at row $specify_transition_index, column $specify_load_index"
+            }
+            lappend pair $value
+        }
+        if {[dict exists $delays $related]} {
+            lassign [dict get $delays $related] rise fall
+            lassign $pair new_rise new_fall
+            set pair [list [expr {max($rise, $new_rise)}] [expr {max($fall, $new_fall)}]]
+        }
+        dict set delays $related $pair
+    }
+    if {[dict size $delays] == 0} {
+        fail "$cell has no timing group in the typical Liberty"
+    }
+    return $delays
+}
+
+proc liberty::verilog_text {cell description liberty_name liberty_text} {
+    variable generator
+    set inputs [dict get $description inputs]
+    set outputs [dict get $description outputs]
+    set text "// Generated by $generator from $liberty_name. Do not edit.\n"
+    append text "// [dict get $description summary]\n"
+    append text "`timescale 1ns / 1ps\n`celldefine\n"
+    append text "module $cell ([join [concat $outputs $inputs] {, }]);\n"
+    foreach pin $outputs {
+        append text "    output $pin;\n"
+    }
+    foreach pin $inputs {
+        append text "    input $pin;\n"
+    }
+    append text "\n"
+    foreach pin $outputs {
+        append text "    assign $pin = [verilog_expression [dict get $description functions $pin]];\n"
+    }
+    append text "\n    specify\n"
+    dict for {related pair} [specify_delays $liberty_text $cell] {
+        foreach pin $outputs {
+            append text [format "        (%s => %s) = (%s, %s);\n" $related $pin [number [lindex $pair 0]] [number [lindex $pair 1]]]
+        }
+    }
+    append text "    endspecify\nendmodule\n`endcelldefine\n"
+    return $text
+}
+
+# FILES
+
+proc liberty::write {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.part
+    set handle [open $partial w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $partial $path
+}
+
+proc liberty::main {arguments} {
+    set usage "usage: liberty.tcl lib CORNER LEF OUT RESULT... | supply CORNER OUT RESULT... | verilog CELL LIBERTY OUT"
+    set arguments [lassign $arguments mode]
+    corners::load [file join [file dirname $::char_folder] signoff vultar.limits.toml]
+    switch -- $mode {
+        lib {
+            set results [lassign $arguments corner lef out]
+            if {$out eq "" || [llength $results] == 0} {
+                fail $usage
+            }
+            corners::get $corner vdd
+            set loaded [lmap path $results {char::read_result $path}]
+            write $out [library_text $corner $loaded [lef_sizes $lef]]
+        }
+        supply {
+            set results [lassign $arguments corner out]
+            if {$out eq "" || [llength $results] == 0} {
+                fail $usage
+            }
+            corners::get $corner vdd
+            write $out [supply_text $corner [lmap path $results {char::read_result $path}]]
+        }
+        verilog {
+            lassign $arguments cell source out
+            if {$out eq ""} {
+                fail $usage
+            }
+            if {![dict exists $cells::library $cell]} {
+                fail "$cell is not in char/cells.tcl"
+            }
+            set description [dict get $cells::library $cell]
+            write $out [verilog_text $cell $description [file tail $source] [char::read_text $source]]
+        }
+        default {
+            fail $usage
+        }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "liberty.tcl"} {
+    if {[catch {liberty::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
