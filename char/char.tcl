@@ -260,8 +260,8 @@ proc char::timing_deck {setup related side transition loads} {
     append text ".control\nset num_threads=1\n"
     append text "foreach load [join [lmap load $loads {number [expr {$load * 1e-12}]}]]\n"
     append text "alter c_$out = \$load\n"
-    append text "tran ${step}p [number [expr {$stop + 0.05}]]n 0 ${step}p\n"
-    append text "let idd = -i(vvdd)\nlet iss = i(vvss)\nlet iin = -i(vin)\n"
+    append text "tran ${step}p [number [expr {ceil(($stop + 0.05) * 100.0) / 100.0}]]n 0 ${step}p\n"
+    append text "let idd = -i(vvdd)\nlet iss = i(vvss)\nlet iin = -i(vin)\nlet slope = deriv(v($output))\n"
     set fields {load=$load}
     foreach {name time} [list start $t1 first $t2 second $stop] {
         append text "meas tran $name FIND v($output) AT=[number $time]n\n"
@@ -280,7 +280,10 @@ proc char::timing_deck {setup related side transition loads} {
         append text "meas tran ivdd$edge MAX idd FROM=[number $from]n TO=[number $to]n\n"
         append text "meas tran ivss$edge MAX iss FROM=[number $from]n TO=[number $to]n\n"
         append text "meas tran input$edge INTEG iin FROM=[number $from]n TO=[number $to]n\n"
-        lappend fields "charge$edge=\$&charge$edge" "ivdd$edge=\$&ivdd$edge" "ivss$edge=\$&ivss$edge" "input$edge=\$&input$edge"
+        append text "meas tran sink$edge INTEG iss FROM=[number $from]n TO=[number $to]n\n"
+        append text "meas tran slope$edge [expr {$rising ? "MAX" : "MIN"}] slope FROM=[number $from]n TO=[number $to]n\n"
+        lappend fields "charge$edge=\$&charge$edge" "ivdd$edge=\$&ivdd$edge" "ivss$edge=\$&ivss$edge" "input$edge=\$&input$edge" \
+            "sink$edge=\$&sink$edge" "slope$edge=\$&slope$edge"
     }
     foreach bipolar $bipolars probe $probes {
         set name ic_[lindex $bipolar 0]
@@ -365,7 +368,7 @@ proc char::batch_points {log setup loads window} {
     dict with setup {}
     set needed {load start start_early first first_early second second_early}
     foreach edge {1 2} {
-        lappend needed mid$edge low$edge high$edge charge$edge ivdd$edge ivss$edge input$edge
+        lappend needed mid$edge low$edge high$edge charge$edge ivdd$edge ivss$edge input$edge sink$edge slope$edge
     }
     foreach bipolar $bipolars {
         lappend needed ic_[lindex $bipolar 0]_1 ic_[lindex $bipolar 0]_2
@@ -403,7 +406,8 @@ proc char::batch_points {log setup loads window} {
             dict set point edge$edge [dict create rising $rising delay $delay slew $slew \
                 charge $charge supply_energy [expr {$charge * 1e-3 * $vdd}] \
                 ivdd [expr {[dict get $record ivdd$edge] * 1e3}] ivss [expr {[dict get $record ivss$edge] * 1e3}] \
-                input [expr {[dict get $record input$edge] * 1e15}] window $hold collector $currents]
+                input [expr {[dict get $record input$edge] * 1e15}] window $hold collector $currents \
+                crowbar [expr {[dict get $record sink$edge] * 1e15}] slope [expr {abs([dict get $record slope$edge]) * 1e-9}]]
         }
         set low [expr {min([dict get $record start], [dict get $record first], [dict get $record second])}]
         set high [expr {max([dict get $record start], [dict get $record first], [dict get $record second])}]
@@ -887,6 +891,36 @@ proc char::capacitances {inputs arc_tables} {
             least [tcl::mathfunc::min {*}$all] greatest [tcl::mathfunc::max {*}$all]]
     }
     return $result
+}
+
+# HAND CALCULATIONS
+# Figures of one grid point that sign-off does not simulate again, each
+# against a hand calculation, as {measured hand ratio}
+
+# Charge from VDD on a rising output: the load's C x swing plus the charge
+# that crosses to VSS in the same window
+proc char::charge_check {figures load swing} {
+    if {![dict get $figures rising]} {
+        fail "the charge check takes a rising output, where VDD charges the load"
+    }
+    set measured [dict get $figures charge]
+    set hand [expr {$load * 1e3 * $swing + [dict get $figures crowbar]}]
+    return [list $measured $hand [expr {$measured / $hand}]]
+}
+
+# Peak VDD current on a rising output: the load's C times the output's
+# steepest slope
+proc char::peak_check {figures load} {
+    if {![dict get $figures rising]} {
+        fail "the peak current check takes a rising output, where VDD charges the load"
+    }
+    set measured [dict get $figures ivdd]
+    set hand [expr {$load * [dict get $figures slope]}]
+    return [list $measured $hand [expr {$measured / $hand}]]
+}
+
+proc char::agrees {check tolerance} {
+    return [expr {abs([lindex $check 2] - 1.0) <= $tolerance}]
 }
 
 # MAIN
