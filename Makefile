@@ -75,7 +75,12 @@ build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl
 characterise: $(LIBS) $(SUPPLY) $(VERILOG)
 
 timed-characterise:
-	@$(call TIMED,$(MAKE) -j2 characterise,characterise)
+	@$(call TIMED,$(MAKE) -j2 characterise,char)
+
+# DATASHEETS
+.PHONY: datasheets
+datasheets: characterise
+	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(cell) doc/cells $(SUPPLY);)
 
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise

@@ -106,6 +106,19 @@ the three corners pass in ``signoff run signoff/vultar.toml`` (run on
 2026-12-19, SIGNOFF OPEN). That run reports 137.89 um2 of area and 13.6 fF
 of extracted wiring.
 
+Timing and supply current
+-------------------------
+
+The tables and plots come from ``char/char.tcl`` run on the netlist of
+``signoff extract``, with the kit's models of each corner, ideal supplies
+and a straight input ramp whose transition is taken between the kit's 20%
+and 80% thresholds. Delay runs from 50% of the input to 50% of the output.
+max_capacitance is the largest load at which each npn13G2 stays within its
+3.5 mA collector rating with the fastest input at every corner, the fast one
+included, although only the typical and slow corners have tables.
+
+.. include:: vultar_binv_1_char.rst
+
 Bipolar headroom
 ----------------
 

@@ -19,15 +19,26 @@ Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each gap.
 The first cell is `vultar_binv_1`, a full-swing BiCMOS inverter (Q1 emitter
 follower pull-up, Q2 common-emitter pull-down, each with base charge removal,
 and MOS shunts that finish the swing to both rails). Its datasheet is
-`doc/cells/vultar_binv_1.rst`. The other cells, the characterisation, the
-studies, the routed block and the test structures are listed as open items in
-`signoff/pending`.
+`doc/cells/vultar_binv_1.rst`. The other cells, the studies, the routed block
+and the test structures are listed as open items in `signoff/pending`.
+
+The characteriser (`char/`) runs ngspice on the netlist that `signoff
+extract` writes, with the kit's models of each corner in
+`signoff/vultar.limits.toml`, and writes the Liberty of the typical and slow
+corners (`lib/`), the supply current and charge of every grid point
+(`reports/supply_CORNER.csv`, also user-defined attributes in the Liberty) and
+the Verilog models with their specify delays (`cells/CELL/CELL.v`). The grid is
+six input transitions from 0.01 to 1.2 ns by seven loads from 1 fF to
+max_capacitance, with one more point on each axis where a delay table bends
+most. max_capacitance of a bipolar cell is the largest load at which every
+npn13G2 stays within 3.5 mA per emitter at every corner with the fastest
+input.
 
 ## Set-up
 
 On a fresh machine of the project's kind, from the project's root:
 
-    make          # builds every view: npn13G2 PCell GDS, cell layouts, LEF
+    make          # builds every view: npn13G2 PCell GDS, cell layouts, LEF, Liberty, Verilog
     make test     # runs the project's tests and the sign-off
 
 `.ci/run` does the same on two cores, after installing the Debian packages it
@@ -46,7 +57,8 @@ finds nothing.
 | `signoff` (installed on the machine) | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec rows, rebuilt views and planted faults |
 | Magic 8.3 with the kit's tech file | cell layout (`layout/`, `cells/`) and the LEF writer (`lef/`) |
 | KLayout with the kit's SG13_dev PCells | the npn13G2 PCell GDS (`layout/npn13g2.py`) |
-| ngspice 45 | benches (`benches/`) |
+| ngspice 45 | characterisation (`char/`), benches (`benches/`) and studies |
+| gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`) |
 | tclsh 8.6 with tcltest | the project's tests (`tests/`) |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
@@ -75,12 +87,14 @@ and requires a check or one of our tests to fail.
 | `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
+| `char/` | corner table, ngspice runner, characteriser (`char.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), the library's cells (`cells.tcl`) |
+| `lib/` | committed Liberty of the typical and slow corners |
 | `benches/` | ngspice decks that sign-off runs over the corners |
-| `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`, about 80 s) |
+| `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | cell datasheets and `design_review.rst` |
-| `reports/` | `ci_times.md` and its generator |
+| `reports/` | `ci_times.md` and its generator, and the supply figures of each characterised corner |
 
-`make commit-views` copies the built LEF over the committed one. Sign-off
-compares the two on every run.
+`make commit-views` copies the built LEF, Liberty, supply figures and Verilog
+models over the committed ones. Sign-off compares each pair on every run.
