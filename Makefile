@@ -72,7 +72,10 @@ build/reports/supply_%.csv: $(RESULTS) char/liberty.tcl
 build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl
 	$(TCLSH) char/liberty.tcl verilog $* $< $@
 
-characterise: $(LIBS) $(SUPPLY) $(VERILOG)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+.SECONDARY: $(EXTRACTED)
+
+characterise: $(EXTRACTED) $(LIBS) $(SUPPLY) $(VERILOG)
 
 timed-characterise:
 	@$(call TIMED,$(MAKE) -j2 characterise,char)

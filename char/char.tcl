@@ -26,7 +26,8 @@ proc char::fail {message} {
 # GRID
 
 proc char::geometric {from to count} {
-    if {$count < 2 || $from <= 0 || $to <= $from} {
+    if {![string is double -strict $from] || ![string is double -strict $to] || ![string is integer -strict $count]
+            || $count < 2 || $from <= 0 || $to <= $from} {
         fail "no geometric grid from $from to $to in $count points"
     }
     set ratio [expr {pow(double($to) / $from, 1.0 / ($count - 1))}]
@@ -111,7 +112,11 @@ proc char::netlist {path cell} {
         set model [lsearch -inline -regexp $words {^npn13g2$}]
         if {[string match x* [lindex $words 0]] && $model ne ""} {
             set nx 1
-            regexp {\mnx=(\d+)} [join $words] all nx
+            foreach word $words {
+                if {[string match nx=* $word] && ![regexp {^nx=([1-9][0-9]*)$} $word all nx]} {
+                    fail "$path: [lindex $words 0] has the unreadable $word"
+                }
+            }
             lappend bipolars [list [lindex $words 0] $nx]
         }
     }
@@ -533,7 +538,11 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
                 set rows {}
                 for {set transition_index 0} {$transition_index < [llength $transitions]} {incr transition_index} {
                     set name [dict get $names $corner $arc_index $side_index $transition_index]
-                    lappend rows [batch_points [dict get $logs [file join $folder_root $name]] $arc_setup $loads [dict get $windows $name]]
+                    set folder [file join $folder_root $name]
+                    if {[catch {batch_points [dict get $logs $folder] $arc_setup $loads [dict get $windows $name]} points]} {
+                        fail "$points (see $folder/run.log)"
+                    }
+                    lappend rows $points
                 }
                 dict set results $corner $arc_index $side_index $rows
             }

@@ -134,8 +134,15 @@ Findings of the plan review and the first cell
      - Both benches bisect on load and must agree within 25%, with a test
        that doubles the load and must fail. Charge per transition is
        compared with C x VDD plus crowbar charge within 15%.
-     - The independent bench and the charge comparison. Not built yet, like
-       the characteriser and supply bench. Listed as pending.
+     - The charge comparison is built. ``char::charge_check`` compares the
+       charge that VDD delivers on a rising Y with the load's C x swing plus
+       the charge that reaches VSS in the same window, and
+       ``char::peak_check`` compares the peak VDD current with C times the
+       steepest slope of Y. ``tests/char.test`` runs both at the fastest
+       input and max_capacitance at the typical corner, within 15% and 25%,
+       and both fail when the simulated load is doubled. The independent
+       bench and its crossover agreement are not built yet
+       (``project:bench:independent``, pending).
    * - R11
      - With every pad left to a later release, the first tape-out's rings
        could give no silicon data.
@@ -217,9 +224,10 @@ DC operating points, which include the settled self-heating of the bipolar.
 The decks are committed in ``study/review/``, and the driver
 ``study/review/run.tcl`` runs each deck at the corners named in the
 table, one thread per run, and writes every figure to
-``build/review/results.txt``. The typ corner is mos_tt and hbt_typ at 1.20 V
-and 25 C, slow is mos_ss and hbt_wcs at 1.08 V and 125 C, and fast is mos_ff
-and hbt_bcs at 1.32 V and -40 C.
+``build/review/results.txt``. The corners are those of the sign-off limits
+file (``char/corners.tcl`` reads them), with every model section that sign-off
+loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
+125 C, and fast is ff and bcs at 1.32 V and -40 C.
 
 .. list-table::
    :header-rows: 1
