@@ -69,13 +69,16 @@ build/lib/vultar_%.lib: $(RESULTS) char/liberty.tcl build/lef/vultar.lef
 build/reports/supply_%.csv: $(RESULTS) char/liberty.tcl
 	$(TCLSH) char/liberty.tcl supply $* $@ $(RESULTS)
 
+build/reports/levels.csv: $(RESULTS) char/liberty.tcl
+	$(TCLSH) char/liberty.tcl levels $@ $(RESULTS)
+
 build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl
 	$(TCLSH) char/liberty.tcl verilog $* $< $@
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 .SECONDARY: $(EXTRACTED)
 
-characterise: $(EXTRACTED) $(LIBS) $(SUPPLY) $(VERILOG)
+characterise: $(EXTRACTED) $(LIBS) $(SUPPLY) build/reports/levels.csv $(VERILOG)
 
 timed-characterise:
 	@$(call TIMED,$(MAKE) -j2 characterise,char)
@@ -83,14 +86,14 @@ timed-characterise:
 # DATASHEETS
 .PHONY: datasheets
 datasheets: characterise
-	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(cell) doc/cells $(SUPPLY);)
+	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(cell) doc/cells $(SUPPLY) build/reports/levels.csv;)
 
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise
 	cp build/lef/vultar.lef lef/vultar.lef
 	mkdir -p lib reports
 	cp $(LIBS) lib/
-	cp $(SUPPLY) reports/
+	cp $(SUPPLY) build/reports/levels.csv reports/
 	$(foreach cell,$(CELLS),cp build/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 # TESTS AND SIGN-OFF

@@ -693,7 +693,8 @@ proc char::characterise {folder_root cell liberty_corners} {
     set result [dict create cell $name inputs $inputs outputs $outputs functions $functions \
         bipolars [dict get $setups [lindex $all_corners 0] bipolars] \
         max_capacitance $max_capacitance search $trials transitions $transitions loads $loads \
-        load_bend $load_bend transition_bend $transition_bend]
+        load_bend $load_bend transition_bend $transition_bend \
+        levels [dict map {corner setup} $setups {dict get $setup swing}]]
     foreach corner $liberty_corners {
         set setup [dict get $setups $corner]
         set corner_result [dict create vdd [dict get $setup vdd] temp [corners::get $corner temp] \

@@ -402,4 +402,17 @@ test specify-two-outputs {each output of a two-output cell takes its own arcs' d
     expr {[liberty::specify_delays $text vultar_bxor2_1 Y] ne [liberty::specify_delays $text vultar_bxor2_1 Z]}
 } -result 1
 
+test levels-1 {settled levels are written per corner, reduced swing named} -body {
+    set result [dict replace [inverter_result] levels {typ_1p20V_25C {Y {0.0 1.2 0}} fast_1p32V_m40C {Y {0.2 1.1 1}}}]
+    lrange [split [string trim [liberty::levels_text [list $result]]] \n] 1 end
+} -result {cell,pin,corner,low_v,high_v,reduced_swing vultar_binv_1,Y,typ_1p20V_25C,0,1.2,no vultar_binv_1,Y,fast_1p32V_m40C,0.2,1.1,yes}
+
+test levels-2 {a result without settled levels fails and writes no file} -body {
+    set out [file join $::scratch levels.csv]
+    file delete -force $out
+    set code [catch {exec [info nameofexecutable] [file join $::root char liberty.tcl] levels $out \
+        [result_file no_levels [inverter_result]] 2>@1} output]
+    list $code [file exists $out] [string match {*holds no settled levels*} $output]
+} -result {1 0 1}
+
 cleanupTests
