@@ -212,6 +212,11 @@ proc char::number {value} {
     return [format %.6g $value]
 }
 
+# A time in ns on the grid of a step in ps, rounded up
+proc char::on_step {time step} {
+    return [expr {ceil($time * 1000.0 / $step - 1e-6) * $step / 1000.0}]
+}
+
 # Time of one hold: the input ramp, then time for the output to settle
 proc char::hold_ns {ramp_ns greatest_load} {
     return [expr {$ramp_ns + 1.5 + 5.0 * $greatest_load}]
@@ -230,12 +235,15 @@ proc char::timing_deck {setup related side transition loads} {
     set ramp [expr {$transition / ($slew_high - $slew_low)}]
     set first_ramp [expr {[lindex [transitions] 0] / ($slew_high - $slew_low)}]
     set greatest [tcl::mathfunc::max {*}$loads]
-    set hold [hold_ns $ramp $greatest]
-    set t0 0.1
-    set t1 [expr {$t0 + [hold_ns $first_ramp $greatest]}]
+    set step [expr {$transition <= 0.03 ? 1 : ($transition <= 0.2 ? 2 : 5)}]
+
+    # Edges start on the time step's grid: ngspice stopped with "timestep too
+    # small" at PWL corners and stop times that fell between its steps
+    set hold [on_step [hold_ns $ramp $greatest] $step]
+    set t0 [on_step 0.1 $step]
+    set t1 [expr {$t0 + [on_step [hold_ns $first_ramp $greatest] $step]}]
     set t2 [expr {$t1 + $hold}]
     set stop [expr {$t2 + $hold}]
-    set step [expr {$transition <= 0.03 ? 1 : ($transition <= 0.2 ? 2 : 5)}]
     set out [string tolower $output]
 
     set text "* $cell $related to $output at $corner, transition $transition ns\n"
@@ -265,7 +273,7 @@ proc char::timing_deck {setup related side transition loads} {
     append text ".control\nset num_threads=1\n"
     append text "foreach load [join [lmap load $loads {number [expr {$load * 1e-12}]}]]\n"
     append text "alter c_$out = \$load\n"
-    append text "tran ${step}p [number [expr {ceil(($stop + 0.05) * 100.0) / 100.0}]]n 0 ${step}p\n"
+    append text "tran ${step}p [number [on_step [expr {$stop + 0.05}] $step]]n 0 ${step}p\n"
     append text "let idd = -i(vvdd)\nlet iss = i(vvss)\nlet iin = -i(vin)\nlet slope = deriv(v($output))\n"
     set fields {load=$load}
     foreach {name time} [list start $t1 first $t2 second $stop] {
@@ -554,8 +562,10 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
 
 # MAX_CAPACITANCE
 # The largest load at which every npn13G2 stays within its rating at every
-# corner, with the fastest input. The bracket grows by doubling and then
-# shrinks by a fixed number of halvings in log load.
+# corner. The bracket grows by doubling with the fastest input, then every
+# input transition of the grid takes part, because a slower input drives Q2
+# of vultar_binv_1 harder at the fast corner. The lower end is halved until
+# it holds, and the bracket shrinks by a fixed number of halvings in log load.
 
 proc char::max_capacitance {folder_root setups arcs} {
     variable cmos_max_capacitance
@@ -567,31 +577,51 @@ proc char::max_capacitance {folder_root setups arcs} {
     if {[llength $bipolars] == 0} {
         return [list $cmos_max_capacitance {}]
     }
-    set transition [lindex [transitions] 0]
+    set fastest [lrange [transitions] 0 0]
+    set grid [transitions]
     set trials {}
+    set over "[dict get $first cell] passes the npn13G2 rating already at the least load $least_load pF"
 
     set pass $least_load
     set fail_load ""
     set load $least_load
     while {1} {
-        set share [worst_share $folder_root $setups $arcs $transition $load]
+        set share [worst_share $folder_root $setups $arcs $fastest $load]
         lappend trials $load $share
         if {$share > 1.0} {
             if {$load == $least_load} {
-                fail "[dict get $first cell] passes the npn13G2 rating already at the least load $least_load pF"
+                fail $over
             }
             set fail_load $load
             break
         }
         set pass $load
         if {$load >= $search_ceiling} {
-            return [list $search_ceiling $trials]
+            set fail_load ""
+            break
         }
         set load [expr {min(2.0 * $load, $search_ceiling)}]
     }
+
+    while {1} {
+        set share [worst_share $folder_root $setups $arcs $grid $pass]
+        lappend trials $pass $share
+        if {$share <= 1.0} {
+            break
+        }
+        if {$pass <= $least_load} {
+            fail $over
+        }
+        set fail_load $pass
+        set pass [expr {max($pass / 2.0, $least_load)}]
+    }
+    if {$fail_load eq ""} {
+        return [list $search_ceiling $trials]
+    }
+
     for {set step 0} {$step < $search_steps} {incr step} {
         set load [expr {sqrt($pass * $fail_load)}]
-        set share [worst_share $folder_root $setups $arcs $transition $load]
+        set share [worst_share $folder_root $setups $arcs $grid $load]
         lappend trials $load $share
         if {$share > 1.0} {
             set fail_load $load
@@ -603,15 +633,16 @@ proc char::max_capacitance {folder_root setups arcs} {
 }
 
 # Largest share of the rating over every corner, arc and side state at one load
-proc char::worst_share {folder_root setups arcs transition load} {
+proc char::worst_share {folder_root setups arcs transitions load} {
     set worst 0.0
     set tag search_[string map {. p} [format %.6g $load]]
-    set results [sweep $folder_root $setups $arcs [list $transition] [list $load] $tag]
+    set results [sweep $folder_root $setups $arcs $transitions [list $load] $tag]
     foreach {corner setup} $setups {
         dict for {arc_index sides} [dict get $results $corner] {
             dict for {side_index rows} $sides {
-                set point [lindex $rows 0 0]
-                set worst [expr {max($worst, [rating_share $point [dict get $setup bipolars]])}]
+                foreach row $rows {
+                    set worst [expr {max($worst, [rating_share [lindex $row 0] [dict get $setup bipolars]])}]
+                }
             }
         }
     }
