@@ -16,8 +16,11 @@ the three that concern vultar_binv_1 with ngspice 45 and the kit's models, one
 thread per run, and give the results in the second table. The two that
 concern parts not built yet were not simulated.
 
-The coverage column of R1 to R12 reflects the pending list and the sign-off
-run of 2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
+Two findings of the later review of the architecture, R20 and R21, concern
+the supply bench, which is now built, and stand in the first table too.
+
+The coverage column reflects the pending list and the sign-off run of
+2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
 
 Findings of the plan review and the first cell
 ----------------------------------------------
@@ -51,9 +54,12 @@ Findings of the plan review and the first cell
      - high
      - A spec row holds each npn13G2 to 3.5 mA x Nx at every corner, and
        max_capacitance on Y is the largest load at which that holds.
-     - Spec rows ``binv_q1_ic`` and ``binv_q2_ic`` (and the same rows of
-       vultar_bbuf_1) at typ, slow and fast. Not built yet, because they
-       need the supply bench. Listed as pending.
+     - Spec rows ``binv_q1_ic`` and ``binv_q2_ic`` at typ, slow and fast on
+       the supply bench (``benches/supply.tcl``), which run at the
+       max_capacitance that ``char/char.tcl`` finds over every input
+       transition of the grid. ``tests/char.test`` checks that the rating
+       holds there and fails at 1.02 times the load. The rows of
+       vultar_bbuf_1 wait for that cell (pending).
    * - R3
      - With 2 pF and 10 ohm in each supply lead, bounce was 62 mV without
        decap and 59.5 mV with 2 pF of decap. Ten ohms and 1 pF give 10 ps
@@ -66,9 +72,9 @@ Findings of the plan review and the first cell
        hand calculation of the droop is now the peak supply current times
        10 ohm.
      - Spec rows ``binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
-       ``binv_bounce``, and a comparison of the droop with the peak supply
-       current times 10 ohm. Not built yet, because they need the supply
-       bench. The rows are listed as pending.
+       ``binv_bounce`` on the supply bench at typ, slow and fast, and the
+       comparison of the droop with the peak supply current times 10 ohm
+       in ``tests/supply.test`` (see R21).
    * - R4
      - The equal-area comparison of vultar_bbuf_1 always picked sg13g2_buf_8,
        which loses at 2 pF to sg13g2_buf_16, so the baseline decided the
@@ -210,6 +216,30 @@ Findings of the plan review and the first cell
        ``tests/benches.test``, which compares each figure of the swing bench
        with a hand calculation. Each break is kept under ``tests/faults/`` as
        a planted fault that must fail.
+   * - R20
+     - sg13g2_buf_16 draws 6.27 mA at 1 pF with a 10 ps input at the fast
+       corner, so a comparison that holds only the vultar cell to 6 mA leans
+       against it by construction.
+     - medium
+     - The limits stay. Kit buffers run on the same supply bench and their
+       figures are reported beside the cell's.
+     - ``benches/supply.tcl`` runs sg13g2_buf_8 and sg13g2_buf_16 at
+       vultar_binv_1's max_capacitance and input transitions, and the
+       datasheet's supply table gives their peak currents beside the
+       cell's. The sizing and crossover reports are not built yet
+       (``project:study:sizing``, ``project:study:crossover``, pending).
+   * - R21
+     - Q / C gave 127 mV of droop for vultar_binv_1 unloaded at typ while
+       the simulated droop was 6.8 mV, because 10 ohm x 0.2 pF is 2 ps and
+       the droop follows the peak current.
+     - medium
+     - The hand calculation of the droop is the peak supply current times
+       10 ohm, and the rule C = Q / 15 mV is dropped.
+     - ``supply::droop_check`` in ``benches/supply.tcl`` takes the peak VDD
+       current with ideal supplies and the droop through 10 ohm leads.
+       ``tests/supply.test`` runs it at the typical corner, 10 ps and 85 fF,
+       where the two agree within 15%, and with the bench's load doubled,
+       where the comparison fails.
 
 Cases of the second review of the plan
 --------------------------------------

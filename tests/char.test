@@ -500,9 +500,9 @@ proc stub_search {shares} {
     set ::trials {}
     set ::shares $shares
     rename char::worst_share saved_worst_share
-    proc char::worst_share {folder_root setups arcs transition load} {
-        lappend ::trials [list $load $transition]
-        return [apply [list load $::shares] $load]
+    proc char::worst_share {folder_root setups arcs transitions load} {
+        lappend ::trials [list $load $transitions]
+        return [apply [list {load transitions} $::shares] $load $transitions]
     }
 }
 
@@ -511,19 +511,20 @@ proc restore_search {} {
     rename saved_worst_share char::worst_share
 }
 
-test search-1 {the bracket doubles from the least load, then halves exactly 7 times} -setup {
+test search-1 {the bracket doubles with the fastest input, then halves exactly 7 times over the whole grid} -setup {
     stub_search {expr {$load / 0.05}}
 } -body {
     lassign [char::max_capacitance $scratch $search_setups {}] max_capacitance search
     set loads [lmap trial $::trials {lindex $trial 0}]
-    set transitions [lsort -unique [lmap trial $::trials {lindex $trial 1}]]
+    set doubling [lsort -unique [lmap trial [lrange $::trials 0 6] {llength [lindex $trial 1]}]]
+    set halving [lsort -unique [lmap trial [lrange $::trials 7 end] {lindex $trial 1}]]
     set pass [tcl::mathfunc::max {*}[lmap load $loads {expr {$load <= 0.05 ? $load : 0}}]]
     set fail [tcl::mathfunc::min {*}[lmap load $loads {expr {$load > 0.05 ? $load : 1e9}}]]
-    list [lrange $loads 0 6] [llength $loads] [expr {[llength $search] == 2 * [llength $loads]}] \
-        [expr {$transitions eq [lindex [char::transitions] 0]}] [expr {$fail / $pass <= pow(2.0, 1.0 / 128) * (1 + 1e-9)}]
+    list [lrange $loads 0 7] [llength $loads] [expr {[llength $search] == 2 * [llength $loads]}] \
+        $doubling [expr {$halving eq [list [char::transitions]]}] [expr {$fail / $pass <= pow(2.0, 1.0 / 128) * (1 + 1e-9)}]
 } -cleanup {
     restore_search
-} -result {{0.001 0.002 0.004 0.008 0.016 0.032 0.064} 14 1 1 1}
+} -result {{0.001 0.002 0.004 0.008 0.016 0.032 0.064 0.032} 15 1 1 1 1}
 
 test search-2 {the largest passing load is floored to 0.1 fF, not rounded} -setup {
     stub_search {expr {$load / 0.05}}
@@ -551,7 +552,24 @@ test search-4 {a cell within its rating at every load stops at the 4 pF ceiling}
     list $max_capacitance [lmap trial $::trials {lindex $trial 0}]
 } -cleanup {
     restore_search
-} -result {4.0 {0.001 0.002 0.004 0.008 0.016 0.032 0.064 0.128 0.256 0.512 1.024 2.048 4.0}}
+} -result {4.0 {0.001 0.002 0.004 0.008 0.016 0.032 0.064 0.128 0.256 0.512 1.024 2.048 4.0 4.0}}
+
+test search-7 {a slower input over the rating halves the bracket's lower end until the whole grid holds} -setup {
+    stub_search {expr {[llength $transitions] > 1 ? $load / 0.03 : $load / 0.1}}
+} -body {
+    lassign [char::max_capacitance $scratch $search_setups {}] max_capacitance search
+    list [lrange [lmap trial $::trials {lindex $trial 0}] 8 10] [expr {$max_capacitance > 0.0295 && $max_capacitance <= 0.03}]
+} -cleanup {
+    restore_search
+} -result {{0.064 0.032 0.016} 1}
+
+test search-8 {a cell over its rating at the least load with a slower input fails} -setup {
+    stub_search {expr {[llength $transitions] > 1 ? 1.0001 : 0.5}}
+} -body {
+    char::max_capacitance $scratch $search_setups {}
+} -cleanup {
+    restore_search
+} -returnCodes error -result {char: vultar_binv_1 passes the npn13G2 rating already at the least load 0.001 pF}
 
 test search-5 {a cell just over its rating at the least load fails} -setup {
     stub_search {expr {1.0001}}
@@ -700,14 +718,14 @@ test live-3 {both checks fail when the simulated load is doubled and the hand ca
 test live-4 {every npn13G2 is within 3.5 mA at max_capacitance at every corner} -body {
     set setups [live_setups [corners::names]]
     set share [char::worst_share [file join $scratch live] $setups [char::arcs A Y !A] \
-        [lindex [char::transitions] 0] [live_max_capacitance]]
+        [char::transitions] [live_max_capacitance]]
     expr {$share <= 1.0 ? "ok" : "share $share"}
 } -result ok
 
 test live-5 {an npn13G2 passes 3.5 mA at 1.02 times max_capacitance} -body {
     set setups [live_setups [corners::names]]
     set share [char::worst_share [file join $scratch live] $setups [char::arcs A Y !A] \
-        [lindex [char::transitions] 0] [expr {1.02 * [live_max_capacitance]}]]
+        [char::transitions] [expr {1.02 * [live_max_capacitance]}]]
     expr {$share > 1.0 ? "ok" : "share $share"}
 } -result ok
 

@@ -80,4 +80,40 @@ test main-1 {a failed simulation leaves no output} -setup {
     list $code [file exists $out] [string match {*figures: signoff sim nobench*} $message]
 } -result {1 0 1}
 
+# SUPPLY TABLE
+proc supply_line {corner args} {
+    set values [dict create ipeak_vdd_ma 1.1 ipeak_vss_ma 1.8 droop_mv 11 bounce_mv 18 q1_ic_ma 0.8 q2_ic_ma 1.9 \
+        worst_transition_ns 0.4606 charge_rise_fc 37.6 charge_fall_fc 21.1 buf8_ipeak_vdd_ma 1.49 \
+        buf8_ipeak_vss_ma 1.58 buf8_droop_mv 14.9 buf8_bounce_mv 15.8 buf16_ipeak_vdd_ma 2.58 \
+        buf16_ipeak_vss_ma 2.57 buf16_droop_mv 25.8 buf16_bounce_mv 25.7]
+    foreach {name value} $args {
+        if {$value eq "-"} {
+            dict unset values $name
+        } else {
+            dict set values $name $value
+        }
+    }
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs $name=$value
+    }
+    return "supply_binv $corner: [join $pairs {, }]"
+}
+
+test supply-1 {a supply line without a kit buffer's figure fails} -body {
+    figures::parse [supply_line typ_1p20V_25C buf16_bounce_mv -] supply_binv typ_1p20V_25C
+} -returnCodes error -result {figures: supply_binv at typ_1p20V_25C printed no buf16_bounce_mv}
+
+test supply-2 {VDD comes before VSS and the cell, buf_8 and buf_16 keep their columns} -body {
+    set results [dict create]
+    foreach corner $figures::corners {
+        dict set results $corner [figures::parse [supply_line $corner ipeak_vdd_ma 1.234 ipeak_vss_ma 5.678 \
+            buf8_ipeak_vdd_ma 2.5 buf16_ipeak_vdd_ma 4.5] supply_binv $corner]
+    }
+    set lines [split [figures::supply_table vultar_binv_1 supply_binv $results 0.0761] \n]
+    set first [lsearch -exact $lines "   * - typ_1p20V_25C"]
+    list [lindex $lines [expr {$first + 2}]] [lindex $lines [expr {$first + 5}]] [lindex $lines [expr {$first + 6}]] \
+        [string match {*76.1 fF*} [join $lines]]
+} -result {{     - 1.23, 5.68} {     - 2.50, 1.58} {     - 4.50, 2.57} 1}
+
 cleanupTests

@@ -137,11 +137,39 @@ with its least BVEBO of 1.0 V (section 3.1).
 * The VCE margin is smallest at the fast corner (74 mV), where VDD is
   1.32 V.
 * At the fast corner Q2 peaks at 3.75 mA with only 100 fF, above the
-  3.5 mA rating. Its base drive is not limited apart from the load, and
-  with a 10 ps input Q2 passes 3.5 mA between 85 fF and 90 fF (design
-  review note, case 2). The rated load of this cell is therefore 85 fF
-  until the drive is changed. The rows ``binv_q1_ic`` and ``binv_q2_ic``
-  stay open until the supply bench holds them.
+  3.5 mA rating. Its base drive is not limited apart from the load, so the
+  characteriser sets max_capacitance to the largest load at which both
+  bipolars stay within 3.5 mA at every corner and every input transition of
+  the grid (table above). A slower input drives Q2 harder than the fastest
+  one at the fast corner, which is why the search covers the whole grid.
+  The rows ``binv_q1_ic`` and ``binv_q2_ic`` hold the rating at
+  max_capacitance on the supply bench below.
+
+Supply noise
+------------
+
+``benches/supply.tcl`` feeds VDD and VSS through 10 ohm each, loads Y with
+max_capacitance of the typical Liberty and runs both output edges at every
+input transition of the grid. The table gives the worst of them, which the
+rows ``binv_ipeak_vdd``, ``binv_ipeak_vss`` (6 mA), ``binv_droop``,
+``binv_bounce`` (60 mV), ``binv_q1_ic`` and ``binv_q2_ic`` (3.5 mA) hold.
+sg13g2_buf_8 and sg13g2_buf_16 run on the same bench with the same load and
+transitions. Their figures are reported beside the cell's and are not held
+to the limits.
+
+.. include:: vultar_binv_1_supply.rst
+
+* The last column is the cell's own charge per transition, drawn from VDD
+  with 1 fF on Y and ideal supplies, the greatest over the grid's inputs.
+* The decap drawn in the cell is one PMOS of 1.12 um x 0.5 um with its gate
+  at VSS. It measured 6.3 fF at VDD (``study/review/case3_charge.sp``,
+  typical corner, case 3 of the design review). Through 10 ohm its time
+  constant is well under 1 ps, so it does not set the droop.
+* The droop follows the peak supply current, so its hand calculation is
+  the peak VDD current with ideal supplies times 10 ohm.
+  ``tests/supply.test`` compares the two at the typical corner with a
+  10 ps input and 85 fF. They agree within 15% and the comparison fails when
+  the bench's load is doubled.
 
 Quiescent current
 -----------------
