@@ -18,8 +18,7 @@ namespace eval supply {
 }
 
 source [file join $supply::root benches liberty_read.tcl]
-source [file join $supply::root char spice.tcl]
-source [file join $supply::root char corners.tcl]
+source [file join $supply::root char char.tcl]
 
 proc supply::fail {message} {
     error $message
@@ -34,12 +33,9 @@ proc supply::hold {load} {
 
 # Lines of a SPICE file with continuations joined and comments dropped
 proc supply::spice_lines {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
+    if {[catch {char::read_text $path} text]} {
+        fail [string range $text [string length "char: "] end]
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set lines {}
     foreach line [split $text \n] {
         set line [string trim [regsub {\s[;$].*$} $line ""]]
