@@ -17,7 +17,7 @@ namespace eval supply {
     variable step 0.001                 ;# ns
 }
 
-source [file join $supply::root benches liberty_read.tcl]
+source [file join $supply::root char liberty_read.tcl]
 source [file join $supply::root char char.tcl]
 
 proc supply::fail {message} {

@@ -1,6 +1,7 @@
 set char_folder [file dirname [file normalize [info script]]]
 source [file join $char_folder char.tcl]
 source [file join $char_folder cells.tcl]
+source [file join $char_folder liberty_read.tcl]
 
 namespace eval liberty {
     variable generator char/liberty.tcl
@@ -287,39 +288,21 @@ proc liberty::verilog_expression {function} {
 }
 
 # Typical delays of each arc of one output as {related {rise fall}}, read
-# back from the Liberty
-proc liberty::specify_delays {liberty_text cell output} {
+# back from the Liberty file
+proc liberty::specify_delays {path cell output} {
     variable specify_transition_index
     variable specify_load_index
-    set start [string first "  cell ($cell) \{" $liberty_text]
-    if {$start < 0} {
-        fail "the typical Liberty has no cell $cell"
+    set outputs [liberty::read $path $cell]
+    if {![dict exists $outputs $output]} {
+        fail "$cell has no output $output in $path"
     }
-    set end [string first "\n  cell (" $liberty_text [expr {$start + 1}]]
-    set body [string range $liberty_text $start [expr {$end < 0 ? "end" : $end}]]
-    set pin_start [string first "    pin ($output) \{" $body]
-    if {$pin_start < 0} {
-        fail "$cell has no pin $output in the typical Liberty"
-    }
-    set body [string range $body $pin_start [expr {[string first "\n    \}\n" $body $pin_start] + 6}]]
     set delays {}
-    set timing_blocks [regexp -all -inline -indices {timing \(\) \{} $body]
-    foreach block $timing_blocks {
-        set from [lindex $block 0]
-        set chunk [string range $body $from [expr {[string first "internal_power" $body $from] - 1}]]
-        if {![regexp {related_pin : "(\w+)"} $chunk all related]} {
-            fail "a timing group of $cell has no related_pin"
-        }
+    foreach arc [dict get $outputs $output arcs] {
+        set related [dict get $arc related_pin]
         set pair {}
         foreach kind {cell_rise cell_fall} {
-            set pattern [format {%s \([^)]*\) \{.*?values \((.*?)\);} $kind]
-            if {![regexp $pattern $chunk all values]} {
-                fail "a timing group of $cell has no $kind table"
-            }
-            set rows [regexp -all -inline {"[^"]*"} $values]
-            set row [string trim [lindex $rows $specify_transition_index] \"]
-            set value [string trim [lindex [split $row ,] $specify_load_index]]
-            if {![string is double -strict $value]} {
+            set value [lindex [dict get $arc $kind] $specify_transition_index $specify_load_index]
+            if {$value eq ""} {
                 fail "$kind of $cell has no number at row $specify_transition_index, column $specify_load_index"
             }
             lappend pair $value
@@ -332,12 +315,13 @@ proc liberty::specify_delays {liberty_text cell output} {
         dict set delays $related $pair
     }
     if {[dict size $delays] == 0} {
-        fail "$cell has no timing group in the typical Liberty"
+        fail "$cell has no timing group in $path"
     }
     return $delays
 }
 
-proc liberty::verilog_text {cell description liberty_name liberty_text} {
+proc liberty::verilog_text {cell description liberty_path} {
+    set liberty_name [file tail $liberty_path]
     variable generator
     set inputs [dict get $description inputs]
     set outputs [dict get $description outputs]
@@ -357,7 +341,7 @@ proc liberty::verilog_text {cell description liberty_name liberty_text} {
     }
     append text "\n    specify\n"
     foreach pin $outputs {
-        dict for {related pair} [specify_delays $liberty_text $cell $pin] {
+        dict for {related pair} [specify_delays $liberty_path $cell $pin] {
             append text [format "        (%s => %s) = (%s, %s);\n" $related $pin [number [lindex $pair 0]] [number [lindex $pair 1]]]
         }
     }
@@ -424,7 +408,7 @@ proc liberty::main {arguments} {
                 fail "$cell is not in char/cells.tcl"
             }
             set description [dict get $cells::library $cell]
-            write $out [verilog_text $cell $description [file tail $source] [char::read_text $source]]
+            write $out [verilog_text $cell $description $source]
         }
         default {
             fail $usage

@@ -104,6 +104,10 @@ proc typical_text {args} {
     return [liberty::library_text typ_1p20V_25C $args [liberty::lef_sizes $::lef]]
 }
 
+proc typical_file {args} {
+    return [write_text typical_[incr ::typical_count].lib [typical_text {*}$args]]
+}
+
 # Text of the first group that opens with head, up to its closing brace
 proc group {text head} {
     set start [string first $head $text]
@@ -310,14 +314,14 @@ test lib-10 {a failed run removes the Liberty of an earlier run} -setup {
 # VERILOG SPECIFY DELAYS
 test specify-1 {the delays are the typical entries at the specify transition and load index} -body {
     list $liberty::specify_transition_index $liberty::specify_load_index \
-        [liberty::specify_delays [typical_text [inverter_result]] vultar_binv_1 Y]
+        [liberty::specify_delays [typical_file [inverter_result]] vultar_binv_1 Y]
 } -result {3 3 {A {1.403 3.403}}}
 
 test specify-2 {the transition index picks the row and the load index the column} -setup {
     set liberty::specify_transition_index 2
     set liberty::specify_load_index 5
 } -body {
-    liberty::specify_delays [typical_text [inverter_result]] vultar_binv_1 Y
+    liberty::specify_delays [typical_file [inverter_result]] vultar_binv_1 Y
 } -cleanup {
     set liberty::specify_transition_index 3
     set liberty::specify_load_index 3
@@ -326,24 +330,24 @@ test specify-2 {the transition index picks the row and the load index the column
 test specify-3 {the slowest of two timing groups of a pin is taken, in either order} -body {
     set first [crafted_arc A negative_unate "" 1 3.5]
     set second [crafted_arc A negative_unate "" 1.5 3]
-    list [liberty::specify_delays [typical_text [inverter_result typ_1p20V_25C [list $first $second]]] vultar_binv_1 Y] \
-        [liberty::specify_delays [typical_text [inverter_result typ_1p20V_25C [list $second $first]]] vultar_binv_1 Y]
+    list [liberty::specify_delays [typical_file [inverter_result typ_1p20V_25C [list $first $second]]] vultar_binv_1 Y] \
+        [liberty::specify_delays [typical_file [inverter_result typ_1p20V_25C [list $second $first]]] vultar_binv_1 Y]
 } -result {{A {1.903 3.903}} {A {1.903 3.903}}}
 
 test specify-4 {each related pin of a cell among others gets its own delays} -body {
-    liberty::specify_delays [typical_text [inverter_result] [xor_result]] vultar_bxor2_1 Y
+    liberty::specify_delays [typical_file [inverter_result] [xor_result]] vultar_bxor2_1 Y
 } -result {A {1.903 3.403} B {4.903 6.403}}
 
 test specify-5 {a grid without the specify entry fails} -body {
     set small {0.01 0.1 1.2}
     set arc [crafted_arc A negative_unate "" 1 3 $small $small]
     set result [dict replace [inverter_result typ_1p20V_25C [list $arc]] transitions $small loads $small]
-    liberty::specify_delays [typical_text $result] vultar_binv_1 Y
+    liberty::specify_delays [typical_file $result] vultar_binv_1 Y
 } -returnCodes error -result {liberty: cell_rise of vultar_binv_1 has no number at row 3, column 3}
 
 test specify-6 {a Liberty without the cell fails} -body {
-    liberty::specify_delays [typical_text [xor_result]] vultar_binv_1 Y
-} -returnCodes error -result {liberty: the typical Liberty has no cell vultar_binv_1}
+    liberty::specify_delays [typical_file [xor_result]] vultar_binv_1 Y
+} -returnCodes error -match glob -result {liberty: */typical_*.lib has no cell vultar_binv_1}
 
 test verilog-1 {the Verilog model gives rise then fall for each arc} -body {
     set source [write_text verilog_1.lib [typical_text [inverter_result]]]
@@ -358,7 +362,7 @@ test verilog-2 {a Liberty without the cell fails and leaves no model} -body {
     set source [write_text verilog_2.lib [typical_text [xor_result]]]
     set out [file join $scratch verilog_2.v]
     run_liberty $out verilog vultar_binv_1 $source $out
-} -result {1 0 0 {liberty: the typical Liberty has no cell vultar_binv_1}}
+} -match glob -result {1 0 0 {liberty: */verilog_2.lib has no cell vultar_binv_1}}
 
 test verilog-3 {a cell not in the library fails and leaves no model} -body {
     set source [write_text verilog_3.lib [typical_text [xor_result]]]
@@ -399,7 +403,8 @@ test specify-two-outputs {each output of a two-output cell takes its own arcs' d
         transitions $::transitions loads $::loads \
         corners [dict create typ_1p20V_25C [crafted_corner 1.2 25 {!A 100.0 A 200.0} [list $to_y $to_z] A]]]
     set text [typical_text $result]
-    expr {[liberty::specify_delays $text vultar_bxor2_1 Y] ne [liberty::specify_delays $text vultar_bxor2_1 Z]}
+    set path [write_text two_outputs.lib $text]
+    expr {[liberty::specify_delays $path vultar_bxor2_1 Y] ne [liberty::specify_delays $path vultar_bxor2_1 Z]}
 } -result 1
 
 test levels-1 {settled levels are written per corner, reduced swing named} -body {

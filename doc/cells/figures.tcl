@@ -130,7 +130,7 @@ proc figures::main {arguments} {
     if {[string match supply_* $bench]} {
         variable liberty
         variable root
-        source [file join $root benches liberty_read.tcl]
+        source [file join $root char liberty_read.tcl]
         set pins [liberty::read [file join $root $liberty] $cell]
         set text [supply_table $cell $bench $results [dict get [lindex [dict values $pins] 0] max_capacitance]]
     } else {

@@ -336,5 +336,32 @@ proc liberty::reader::arc {path text cell pin timing templates time_scale load_s
         }
         dict set arc $key [index $path $text [lindex $found 0] $what $scale]
     }
+    foreach kind {cell_rise cell_fall} {
+        set found [find $body group $kind]
+        if {![llength $found]} {
+            fail "$where: the timing group from $related to $cell/$pin has no $kind"
+        }
+        dict set arc $kind [values $path $text [lindex $found 0] "$kind from $related to $cell/$pin" $time_scale]
+    }
     return $arc
+}
+
+# Rows of a table's values, each a list of numbers in the given scale
+proc liberty::reader::values {path text table what scale} {
+    set found [find [dict get $table body] complex values]
+    if {![llength $found]} {
+        fail "$path line [line $text [dict get $table at]]: $what has no values"
+    }
+    set statement [lindex $found 0]
+    set rows {}
+    foreach row [dict get $statement args] {
+        set numbers {}
+        foreach word [split $row ", \t\n"] {
+            if {$word ne ""} {
+                lappend numbers [expr {[number $path $text [dict get $statement at] $what $word] * $scale}]
+            }
+        }
+        lappend rows $numbers
+    }
+    return $rows
 }

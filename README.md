@@ -87,9 +87,9 @@ and requires a check or one of our tests to fail.
 | `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
-| `char/` | corner table, ngspice runner, characteriser (`char.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), the library's cells (`cells.tcl`) |
+| `char/` | corner table, ngspice runner, characteriser (`char.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
 | `lib/` | committed Liberty of the typical and slow corners |
-| `benches/` | ngspice decks that sign-off runs over the corners |
+| `benches/` | ngspice decks that sign-off runs over the corners, and the supply bench (`supply.tcl`), which runs vultar_binv_1 beside sg13g2_buf_8 and sg13g2_buf_16 through 10 ohm supply leads |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
