@@ -217,9 +217,10 @@ proc char::on_step {time step} {
     return [expr {ceil($time * 1000.0 / $step - 1e-6) * $step / 1000.0}]
 }
 
-# Time of one hold: the input ramp, then time for the output to settle
-proc char::hold_ns {ramp_ns greatest_load} {
-    return [expr {$ramp_ns + 1.5 + 5.0 * $greatest_load}]
+# Time of one hold: the input ramp, then time for the output to settle, which
+# grows with the load at the cell's own rate in ns per pF
+proc char::hold_ns {ramp_ns greatest_load per_pf} {
+    return [expr {$ramp_ns + 1.5 + $per_pf * $greatest_load}]
 }
 
 # Deck of one batch: one arc and side state, one input transition, and the
@@ -237,11 +238,11 @@ proc char::timing_deck {setup related side transition loads} {
     set greatest [tcl::mathfunc::max {*}$loads]
     set step [expr {$transition <= 0.03 ? 1 : ($transition <= 0.2 ? 2 : 5)}]
 
-    # Edges start on the time step's grid: ngspice stopped with "timestep too
-    # small" at PWL corners and stop times that fell between its steps
-    set hold [on_step [hold_ns $ramp $greatest] $step]
+    # Edges start and the run stops on the time step's grid, which ngspice
+    # reaches more surely
+    set hold [on_step [hold_ns $ramp $greatest $hold_per_pf] $step]
     set t0 [on_step 0.1 $step]
-    set t1 [expr {$t0 + [on_step [hold_ns $first_ramp $greatest] $step]}]
+    set t1 [expr {$t0 + [on_step [hold_ns $first_ramp $greatest $hold_per_pf] $step]}]
     set t2 [expr {$t1 + $hold}]
     set stop [expr {$t2 + $hold}]
     set out [string tolower $output]
@@ -270,11 +271,18 @@ proc char::timing_deck {setup related side transition loads} {
     }
     append text ".save v($related) v($output) i(vvdd) i(vvss) i(vin) [join $probes]\n"
 
+    # The default abstol of 1 pA stopped runs of kit cells and of
+    # vultar_binv_1 with "timestep too small" at PWL corners and at the stop
+    # time. Currents here are uA to mA, so 1.2 nA costs no accuracy.
+    append text ".option abstol=1.2e-9\n"
     append text ".control\nset num_threads=1\n"
     append text "foreach load [join [lmap load $loads {number [expr {$load * 1e-12}]}]]\n"
     append text "alter c_$out = \$load\n"
     append text "tran ${step}p [number [on_step [expr {$stop + 0.05}] $step]]n 0 ${step}p\n"
-    append text "let idd = -i(vvdd)\nlet iss = i(vvss)\nlet iin = -i(vin)\nlet slope = deriv(v($output))\n"
+    append text "let idd = -i(vvdd)\nlet iss = i(vvss)\nlet iin = -i(vin)\n"
+    if {$slope} {
+        append text "let slope = deriv(v($output))\n"
+    }
     set fields {load=$load}
     foreach {name time} [list start $t1 first $t2 second $stop] {
         append text "meas tran $name FIND v($output) AT=[number $time]n\n"
@@ -294,9 +302,12 @@ proc char::timing_deck {setup related side transition loads} {
         append text "meas tran ivss$edge MAX iss FROM=[number $from]n TO=[number $to]n\n"
         append text "meas tran input$edge INTEG iin FROM=[number $from]n TO=[number $to]n\n"
         append text "meas tran sink$edge INTEG iss FROM=[number $from]n TO=[number $to]n\n"
-        append text "meas tran slope$edge [expr {$rising ? "MAX" : "MIN"}] slope FROM=[number $from]n TO=[number $to]n\n"
         lappend fields "charge$edge=\$&charge$edge" "ivdd$edge=\$&ivdd$edge" "ivss$edge=\$&ivss$edge" "input$edge=\$&input$edge" \
-            "sink$edge=\$&sink$edge" "slope$edge=\$&slope$edge"
+            "sink$edge=\$&sink$edge"
+        if {$slope} {
+            append text "meas tran slope$edge [expr {$rising ? "MAX" : "MIN"}] slope FROM=[number $from]n TO=[number $to]n\n"
+            lappend fields "slope$edge=\$&slope$edge"
+        }
     }
     foreach bipolar $bipolars probe $probes {
         set name ic_[lindex $bipolar 0]
@@ -341,7 +352,7 @@ proc char::leakage_deck {setup} {
 # SETUP
 
 # Everything the decks of one cell at one corner need
-proc char::setup {cell netlist inputs outputs corner} {
+proc char::setup {cell netlist inputs outputs corner {hold_per_pf 5.0}} {
     variable least_load
     lassign [netlist $netlist $cell] ports bipolars
     foreach pin [concat $inputs $outputs VDD VSS] {
@@ -356,7 +367,8 @@ proc char::setup {cell netlist inputs outputs corner} {
     }
     return [dict create cell $cell netlist [file normalize $netlist] ports $ports bipolars $bipolars \
         inputs $inputs outputs $outputs corner $corner kit [spice::kit] vdd [corners::get $corner vdd] \
-        least_load $least_load output "" sense "" low_level 0.0 high_level [corners::get $corner vdd]]
+        least_load $least_load output "" sense "" low_level 0.0 high_level [corners::get $corner vdd] \
+        hold_per_pf $hold_per_pf slope 0]
 }
 
 # Thresholds follow the output's own swing where it is reduced, else the rails
@@ -381,7 +393,10 @@ proc char::batch_points {log setup loads window} {
     dict with setup {}
     set needed {load start start_early first first_early second second_early}
     foreach edge {1 2} {
-        lappend needed mid$edge low$edge high$edge charge$edge ivdd$edge ivss$edge input$edge sink$edge slope$edge
+        lappend needed mid$edge low$edge high$edge charge$edge ivdd$edge ivss$edge input$edge sink$edge
+        if {$slope} {
+            lappend needed slope$edge
+        }
     }
     foreach bipolar $bipolars {
         lappend needed ic_[lindex $bipolar 0]_1 ic_[lindex $bipolar 0]_2
@@ -420,7 +435,10 @@ proc char::batch_points {log setup loads window} {
                 charge $charge supply_energy [expr {$charge * 1e-3 * $vdd}] \
                 ivdd [expr {[dict get $record ivdd$edge] * 1e3}] ivss [expr {[dict get $record ivss$edge] * 1e3}] \
                 input [expr {[dict get $record input$edge] * 1e15}] window $hold collector $currents \
-                crowbar [expr {[dict get $record sink$edge] * 1e15}] slope [expr {abs([dict get $record slope$edge]) * 1e-9}]]
+                crowbar [expr {[dict get $record sink$edge] * 1e15}]]
+            if {$slope} {
+                dict set point edge$edge slope [expr {abs([dict get $record slope$edge]) * 1e-9}]
+            }
         }
         set low [expr {min([dict get $record start], [dict get $record first], [dict get $record second])}]
         set high [expr {max([dict get $record start], [dict get $record first], [dict get $record second])}]
@@ -548,7 +566,7 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
                     set name [dict get $names $corner $arc_index $side_index $transition_index]
                     set folder [file join $folder_root $name]
                     if {[catch {batch_points [dict get $logs $folder] $arc_setup $loads [dict get $windows $name]} points]} {
-                        fail "$points (see $folder/run.log)"
+                        fail "[regsub {^char: } $points {}] (see $folder/run.log)"
                     }
                     lappend rows $points
                 }
@@ -665,8 +683,9 @@ proc char::characterise {folder_root cell liberty_corners} {
         }
     }
     set setups {}
+    set hold_per_pf [expr {[dict exists $cell hold_per_pf] ? [dict get $cell hold_per_pf] : 5.0}]
     foreach corner $all_corners {
-        dict set setups $corner [setup $name $netlist $inputs $outputs $corner]
+        dict set setups $corner [setup $name $netlist $inputs $outputs $corner $hold_per_pf]
     }
     set arcs {}
     foreach output $outputs {
@@ -954,6 +973,9 @@ proc char::charge_check {figures load swing} {
 proc char::peak_check {figures load} {
     if {![dict get $figures rising]} {
         fail "the peak current check takes a rising output, where VDD charges the load"
+    }
+    if {![dict exists $figures slope]} {
+        fail "the peak current check needs the output's slope, which a setup with slope 1 measures"
     }
     set measured [dict get $figures ivdd]
     set hand [expr {$load * [dict get $figures slope]}]

@@ -357,7 +357,8 @@ test leakage-10 {a log cut off within a figure fails} -body {
 } -returnCodes error -result {spice: unreadable figure 'out_y=' in the line 'leak state=1 idd=2.5E-10 out_y='}
 
 # RESULTS OF ONE BATCH
-set batch_setup [char::arc_setup [char::setup vultar_binv_1 [case char_netlist.sp] A Y typ_1p20V_25C] Y negative_unate]
+set batch_setup [char::arc_setup [dict replace [char::setup vultar_binv_1 [case char_netlist.sp] A Y typ_1p20V_25C] slope 1] \
+    Y negative_unate]
 set batch_window {t1 2.0 t2 6.0 ramp 0.0125 hold 4.0}
 
 # Fields of the point line that the timing deck echoes
@@ -676,6 +677,7 @@ proc live_rise {tag load} {
     }
     set corner typ_1p20V_25C
     set setups [live_setups $corner]
+    dict set setups $corner slope 1
     set results [char::sweep [file join $::scratch live] $setups [char::arcs A Y !A] \
         [list [lindex [char::transitions] 0]] [list $load] $tag]
     set point [lindex [dict get $results $corner 0 0] 0 0]
@@ -728,6 +730,33 @@ test live-5 {an npn13G2 passes 3.5 mA at 1.02 times max_capacitance} -body {
         [char::transitions] [expr {1.02 * [live_max_capacitance]}]]
     expr {$share > 1.0 ? "ok" : "share $share"}
 } -result ok
+
+# A KIT CELL AGAINST THE KIT'S LIBERTY
+# The kit's tables come from another characterisation of sg13g2_nand2_1, so
+# they check the thresholds, the ramp and the edge order. Our run uses the
+# kit's schematic netlist and a hold of 20 ns per pF for its weak drive.
+test kit-1 {sg13g2_nand2_1 from A at a point of the kit's grid is within 10% of the kit's tables, rise and fall each} -body {
+    source [file join $root char liberty_read.tcl]
+    set corner typ_1p20V_25C
+    set netlist [file join [spice::kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set setups [list $corner [char::setup sg13g2_nand2_1 $netlist {A B} Y $corner 20.0]]
+    set arcs [lrange [char::arcs {A B} Y !(A&B)] 0 0]
+    set transition 0.0966
+    set load 0.108
+    set results [char::sweep [file join $scratch kit] $setups $arcs [list $transition] [list $load] kit]
+    set point [lindex [dict get $results $corner 0 0] 0 0]
+    set kit [liberty::read [file join [spice::kit] libs.ref sg13g2_stdcell lib sg13g2_stdcell_$corner.lib] sg13g2_nand2_1]
+    set arc [lsearch -inline -index 1 [dict get $kit Y arcs] A]
+    set row [lsearch -real [dict get $arc index_1] $transition]
+    set column [lsearch -real [dict get $arc index_2] $load]
+    set verdicts {}
+    foreach edge {edge1 edge2} kind {cell_rise cell_fall} {
+        set ours [dict get $point $edge delay]
+        set theirs [lindex [dict get $arc $kind] $row $column]
+        lappend verdicts [expr {abs($ours / $theirs - 1.0) <= 0.1 ? "ok" : "$kind $ours against $theirs"}]
+    }
+    set verdicts
+} -result {ok ok}
 
 # FAILED RUNS
 proc stand_in_setups {netlist} {

@@ -9,7 +9,7 @@ module vultar_binv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.144807, 0.129837);
+        (A => Y) = (0.144797, 0.129837);
     endspecify
 endmodule
 `endcelldefine
