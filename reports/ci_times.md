@@ -6,11 +6,11 @@ The whole CI run is held to 50 minutes.
 
 | Step | Budget (min) | Measured (min) |
 |---|---|---|
-| layouts, LEF, extraction of all cells | 4 | 0.07 (within) |
-| characterisation at two corners | 12 | not run yet |
+| layouts, LEF, extraction of all cells | 4 | 0.08 (within) |
+| characterisation at two corners | 12 | 1.28 (within) |
 | routed block | 5 | not run yet |
-| own tests and benches | 4 | 0.62 (within) |
-| signoff run of the library, with faults | 20 | 0.76 (within) |
+| own tests and benches | 4 | 1.02 (within) |
+| signoff run of the library, with faults | 20 | 4.20 (within) |
 | signoff run of the ring oscillators | 5 | not run yet |
 
-Total of the measured steps: 1.45 min.
+Total of the measured steps: 6.58 min.
