@@ -295,9 +295,12 @@ loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
        ``study/review/case2_schematic.sp`` (fast) and
        ``study/review/case2_clamp.sp`` (typ and fast).
      - holds for the current design
-     - ``vultar:spec:binv_q1_ic``, ``vultar:spec:binv_q2_ic`` and
-       ``project:review:binv_base_current`` (pending). No row for a least
-       max_capacitance and no base current limit exist yet.
+     - ``binv_q1_ic`` and ``binv_q2_ic`` on the supply bench, which pass at
+       the max_capacitance of 76.1 fF that ``char/char.tcl`` finds over
+       every corner and input transition of the grid (a 0.18 ns input drives
+       Q2 harder than a 10 ps one at the fast corner). No base current limit
+       and no row for a least max_capacitance exist yet
+       (``project:review:binv_base_current``, pending).
    * - Case 3. The decap rule C = Q / 15 mV asks for more area than the
        cell has.
      - At typ with Y unloaded and a 10 ps input, the cell draws 25.9 fC from
