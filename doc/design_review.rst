@@ -297,7 +297,7 @@ loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
      - holds for the current design
      - ``binv_q1_ic`` and ``binv_q2_ic`` on the supply bench, which pass at
        the max_capacitance of 76.1 fF that ``char/char.tcl`` finds over
-       every corner and input transition of the grid (a 0.18 ns input drives
+       every corner and input transition of the grid (a slower input drives
        Q2 harder than a 10 ps one at the fast corner). No base current limit
        and no row for a least max_capacitance exist yet
        (``project:review:binv_base_current``, pending).
