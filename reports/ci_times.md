@@ -6,11 +6,11 @@ The whole CI run is held to 50 minutes.
 
 | Step | Budget (min) | Measured (min) |
 |---|---|---|
-| layouts, LEF, extraction of all cells | 4 | 0.08 (within) |
-| characterisation at two corners | 12 | 1.28 (within) |
+| layouts, LEF, extraction of all cells | 4 | 0.06 (within) |
+| characterisation at two corners | 12 | 1.17 (within) |
 | routed block | 5 | not run yet |
-| own tests and benches | 4 | 1.02 (within) |
-| signoff run of the library, with faults | 20 | 4.20 (within) |
+| own tests and benches | 4 | 1.06 (within) |
+| signoff run of the library, with faults | 20 | 3.46 (within) |
 | signoff run of the ring oscillators | 5 | not run yet |
 
-Total of the measured steps: 6.58 min.
+Total of the measured steps: 5.75 min.
