@@ -31,82 +31,15 @@ proc supply::hold {load} {
 
 # NETLISTS
 
-# Lines of a SPICE file with continuations joined and comments dropped
-proc supply::spice_lines {path} {
-    if {[catch {char::read_text $path} text]} {
-        fail [string range $text [string length "char: "] end]
-    }
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {\s[;$].*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-# Ports and body lines of one .subckt
+# Ports and npn13g2 instances of one .subckt, as {ports {instance nx ...}}
 proc supply::subckt {path cell} {
-    set inside 0
-    set body {}
-    foreach line [spice_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {!$inside && $keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-            set ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
-            set inside 1
-            continue
-        }
-        if {$inside && $keyword eq ".ends"} {
-            return [list $ports $body]
-        }
-        if {$inside} {
-            lappend body $words
-        }
+    if {[catch {char::netlist $path $cell} found]} {
+        fail [regsub {^char: } $found {}]
     }
-    if {$inside} {
-        fail "the .subckt $cell in $path has no .ends"
-    }
-    fail "$path has no .subckt $cell"
+    lassign $found ports bipolars
+    return [list $ports [concat {*}$bipolars]]
 }
 
-# Instance names (lower case) and nx of every npn13g2 in a cell
-proc supply::bipolars {body} {
-    set found {}
-    foreach words $body {
-        if {![string match -nocase x* [lindex $words 0]]} {
-            continue
-        }
-        set model ""
-        set nx 1
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^([^=]+)=(.*)$} $word all key value]} {
-                if {[string equal -nocase $key nx]} {
-                    set nx $value
-                }
-            } else {
-                set model $word
-            }
-        }
-        if {![string equal -nocase $model npn13g2]} {
-            continue
-        }
-        set instance [string tolower [lindex $words 0]]
-        if {![string is integer -strict $nx] || $nx < 1} {
-            fail "$instance has nx = $nx"
-        }
-        lappend found $instance $nx
-    }
-    return $found
-}
-
-# Figure name of a bipolar: XQ1 gives q1
 proc supply::bipolar_name {instance} {
     set name [string range $instance 1 end]
     if {![regexp {^[a-z]\w*$} $name]} {
@@ -391,8 +324,7 @@ proc supply::main {arguments} {
 
     # CELL AND KIT CELLS
     # Each run: folder, cell, netlist, nodes, load, lead, bipolars to probe
-    lassign [subckt $netlist $cell] ports body
-    set bipolars [bipolars $body]
+    lassign [subckt $netlist $cell] ports bipolars
     set nodes [connections $cell $ports $input $output]
     set runs [list \
         [list $cell $cell $netlist $nodes $load $lead $bipolars] \
@@ -462,7 +394,7 @@ proc supply::droop_check {cell netlist corner transition load hand_load folder {
     puts $handle "* $corner\n[corners::models $corner $kit].param vdd=$vdd"
     close $handle
 
-    lassign [subckt $netlist $cell] ports body
+    set ports [lindex [subckt $netlist $cell] 0]
     set nodes [connections $cell $ports $input $output]
     set folders {}
     set schedules {}

@@ -91,16 +91,33 @@ proc char::read_text {path} {
     return $text
 }
 
+# Lines of a SPICE file with continuations joined and comments dropped
+proc char::spice_lines {path} {
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        set line [string trim [regsub {\s[;$].*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            continue
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
 # Ports of a cell and the npn13G2 instances in it, as {ports {{instance nx} ...}}
 proc char::netlist {path cell} {
     set inside 0
     set ports {}
     set bipolars {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [spice_lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
             set inside 1
-            set ports [lrange [regexp -all -inline {\S+} $line] 2 end]
+            set ports [lsearch -all -inline -not -glob [lrange [regexp -all -inline {\S+} $line] 2 end] *=*]
             continue
         }
         if {!$inside} {

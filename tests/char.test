@@ -217,6 +217,10 @@ test netlist-1 {the ports and npn13g2 instances of the cell are read, and anothe
     char::netlist [case char_netlist.sp] vultar_binv_1
 } -result {{A Y VDD VSS} {{xq1 2} {xq2 1}}}
 
+test netlist-continued {continuation lines are joined, and comments and .subckt parameters dropped} -body {
+    char::netlist [case char_netlist_continued.sp] vultar_cont_1
+} -result {{A Y VDD VSS} {{xq1 2}}}
+
 test netlist-2 {a netlist without the cell fails} -body {
     char::netlist [case char_netlist.sp] vultar_absent_1
 } -returnCodes error -match glob -result {char: *char_netlist.sp has no .subckt vultar_absent_1}
