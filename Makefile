@@ -6,10 +6,10 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 KLAYOUT  := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 TCLSH    ?= tclsh
 
-CELLS    := vultar_binv_1
+CELLS    := vultar_binv_1 vultar_tdcdly_1 vultar_dcodly_1 vultar_pfd_1
 GDS      := $(CELLS:%=build/gds/%.gds)
 NPN      := $(foreach up,1 2,$(foreach down,1 2,build/npn/npn13G2_nx$(up)_$(down).gds))
-LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/run.tcl layout/magic_log.tcl
+LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/mos.tcl layout/pfd.tcl layout/run.tcl layout/magic_log.tcl
 comma    := ,
 
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
@@ -84,9 +84,12 @@ timed-characterise:
 	@$(call TIMED,$(MAKE) -j2 characterise,char)
 
 # DATASHEETS
+# A cell with two outputs shows one of them
+DATASHEET_vultar_pfd_1 := -pin UP
+
 .PHONY: datasheets
 datasheets: characterise
-	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(cell) doc/cells $(SUPPLY) build/reports/levels.csv;)
+	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(DATASHEET_$(cell)) $(cell) doc/cells $(SUPPLY) build/reports/levels.csv;)
 
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise

@@ -103,6 +103,11 @@ proc project_copy {name} {
             file mtime $item $past
         }
     }
+
+    # The PCell GDS stays newer than its sources, however old the build is
+    foreach item [glob [file join $folder build npn *.gds]] {
+        file mtime $item [expr {$past + 1}]
+    }
     return $folder
 }
 

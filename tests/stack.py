@@ -62,8 +62,10 @@ layout.write(stacked)
 # KIT DECK
 for old in glob.glob(os.path.join(folder, "*.lyrdb")):
     os.remove(old)
+# KLayout's deep mode crashed in its teardown in one of five runs here, after
+# writing its report, so the deck runs flat, which checks the same rules.
 command = [sys.executable, runner, f"--path={stacked}", "--topcell=stacks", f"--run_dir={folder}",
-           "--no_density", "--mp=1"]
+           "--no_density", "--mp=1", "--run_mode=flat"]
 with open(os.path.join(folder, "run_drc.log"), "w") as log:
     status = subprocess.call(command, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 reports = glob.glob(os.path.join(folder, "*.lyrdb"))

@@ -1,0 +1,462 @@
+source [file join [file dirname [info script]] vultar.tcl]
+
+namespace eval vultar {
+    # Rows of the lower half, as in the kit's cells. The upper half is their
+    # mirror about the middle rail.
+    variable mos_row
+    array set mos_row {
+        n_top        1.33
+        n_bottom_min 0.59
+        p_bottom     2.06
+        p_top_max    3.18
+        y_between    1.695
+        above_gap    0.29
+        y_above_max  3.26
+    }
+
+    variable mos_rule
+    array set mos_rule {
+        diff_space   0.21
+        poly_space   0.18
+        min_length   0.13
+    }
+
+    # The kit's cells carry pSD 0.07 um past their side edges. Magic grows
+    # pSD 0.18 um round PMOS diffusion and 0.30 um round a PMOS gate, and
+    # pSD.b asks 0.31 um between them, so a PMOS diffusion nearer than
+    # 0.56 um to a side edge is stretched to it, and a PMOS gate keeps 0.68 um.
+    variable psd_stretch 0.56
+    variable psd_gate    0.68
+
+    variable inverter_defaults {
+        half    low
+        x       0.36
+        nf      1
+        w_n     0.42
+        w_p     0.84
+        length  0.13
+        first   source
+        input   left
+    }
+
+    variable capunit_defaults {
+        x         0.15
+        w_switch  0.42
+        l_switch  0.13
+        w_cap     0.60
+        l_cap     0.60
+        link      0.16
+    }
+}
+
+# HELPERS
+
+# Height of a lower-half y in the given half
+proc vultar::mos_y {half y} {
+    variable T
+    return [expr {$half eq "low" ? $y : $T(height) - $y}]
+}
+
+# Lower-half band y1..y2 in the given half, lowest first
+proc vultar::mos_band {half y1 y2} {
+    set a [mos_y $half $y1]
+    set b [mos_y $half $y2]
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# Parameter checks shared by the generators: unknown keys, numbers off the
+# grid, widths and lengths under the kit's minimum
+proc vultar::mos_check {name defaults params numbers widths lengths} {
+    variable rule
+    variable mos_rule
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            error "vultar::$name: unknown parameter $key (known: [join [dict keys $defaults] {, }])"
+        }
+    }
+    foreach key $numbers {
+        set value [dict get $params $key]
+        if {![string is double -strict $value]} {
+            error "vultar::$name: $key = $value is not a number"
+        }
+        if {![on_grid $value]} {
+            error "vultar::$name: $key = $value um is off the 0.005 um grid"
+        }
+        if {$value < 0} {
+            error "vultar::$name: $key = $value um is negative"
+        }
+    }
+    foreach key $widths {
+        if {[dict get $params $key] < $rule(min_width) - 1e-9} {
+            error "vultar::$name: $key = [dict get $params $key] um is under the kit's minimum width of $rule(min_width) um"
+        }
+    }
+    foreach key $lengths {
+        if {[dict get $params $key] < $mos_rule(min_length) - 1e-9} {
+            error "vultar::$name: $key = [dict get $params $key] um is under the kit's minimum length of $mos_rule(min_length) um"
+        }
+    }
+}
+
+proc vultar::mos_limit {name key limit params} {
+    set value [dict get $params $key]
+    if {$value > $limit + 1e-9} {
+        error "vultar::$name: $key = $value um does not fit its row (at most [format %.3f $limit] um)"
+    }
+}
+
+# Whether vultar::tap puts at least one contact in a strip from x1 to x2
+proc vultar::tap_holds {x1 x2} {
+    variable T
+    variable rule
+    set first [expr {$T(track_x0) + $T(track_x) * ceil(($x1 + 0.15 - $T(track_x0)) / $T(track_x))}]
+    return [expr {$first + $rule(cont) / 2.0 + $rule(diff_cont) <= $x2 + 1e-9}]
+}
+
+# Metal1 pin bar inside the window lo..hi that joins the pad x1..x2 and
+# covers two Metal2 tracks, with room for a via landing on each where the
+# window allows
+proc vultar::pin_bar {lo hi x1 x2} {
+    variable T
+    set landing 0.15
+    set shortest 0.72
+    set best {}
+    for {set n 0} {$T(track_x0) + $T(track_x) * ($n + 1) <= $hi + 1e-9} {incr n} {
+        set t1 [expr {$T(track_x0) + $T(track_x) * $n}]
+        set t2 [expr {$t1 + $T(track_x)}]
+        if {$t1 < $lo - 1e-9} {
+            continue
+        }
+        set a [expr {max($lo, min($x1, $t1 - $landing))}]
+        set b [expr {min($hi, max($x2, $t2 + $landing))}]
+        if {$b - $a < $shortest} {
+            set b [expr {min($hi, $a + $shortest)}]
+            set a [expr {max($lo, $b - $shortest)}]
+        }
+        if {$a > $x1 + 1e-9 || $b < $x2 - 1e-9 || $b - $a < $shortest - 1e-9} {
+            continue
+        }
+        set margin [expr {min($t1 - $a, $b - $t2)}]
+        if {$best eq "" || $margin > [lindex $best 2] + 1e-9
+                || ($margin > [lindex $best 2] - 1e-9 && $b - $a < [lindex $best 1] - [lindex $best 0] - 1e-9)} {
+            set best [list [snap $a] [snap $b] $margin]
+        }
+    }
+    if {$best eq ""} {
+        error "vultar::pin_bar: no bar within [format %.3f $lo]..[format %.3f $hi] um joins the pad and covers two Metal2 tracks"
+    }
+    return [lrange $best 0 1]
+}
+
+proc vultar::mos_start {cell} {
+    load $cell -silent
+    select top cell
+    erase
+}
+
+# INVERTER COLUMN
+
+# NMOS and PMOS strips of one half with common gates. The strip alternates
+# source and output contacts from the left, starting with $first. Input left
+# or right puts the gate contact between the rows at the outer source
+# contact on that side, and input above puts it over the output column
+# between the PMOS and the middle rail. With input none the gates are only
+# joined between the rows.
+proc vultar::inverter_check {params} {
+    variable mos_row
+    variable rule
+    variable inverter_defaults
+    mos_check inverter $inverter_defaults $params {x w_n w_p length} {w_n w_p} {length}
+    dict with params {}
+    if {$half ni {low high}} {
+        error "vultar::inverter: half = $half must be low or high"
+    }
+    if {![string is integer -strict $nf] || $nf < 1 || $nf > 2} {
+        error "vultar::inverter: nf = $nf is outside 1..2"
+    }
+    if {$first ni {source output}} {
+        error "vultar::inverter: first = $first must be source or output"
+    }
+    if {$input ni {left right above none}} {
+        error "vultar::inverter: input = $input must be left, right, above or none"
+    }
+    if {$nf == 2 && $first ne "source"} {
+        error "vultar::inverter: nf = 2 needs first = source, so that one output contact serves both fingers"
+    }
+    set last_source [expr {($first eq "source") == ($nf % 2 == 0)}]
+    if {$input eq "left" && $first ne "source"} {
+        error "vultar::inverter: input = left needs a source contact at the left end (first = source)"
+    }
+    if {$input eq "right" && !$last_source} {
+        error "vultar::inverter: input = right needs a source contact at the right end"
+    }
+    mos_limit inverter w_n [expr {$mos_row(n_top) - $mos_row(n_bottom_min)}] $params
+    mos_limit inverter w_p [expr {$mos_row(p_top_max) - $mos_row(p_bottom)}] $params
+    if {$input eq "above"} {
+        mos_limit inverter w_p [expr {$mos_row(y_above_max) - $mos_row(above_gap) - $mos_row(p_bottom)}] $params
+    }
+    variable psd_gate
+    set gate_left [expr {$x + $rule(diff_cont) + $rule(cont) + $rule(cont_gate)}]
+    if {$gate_left < $psd_gate - 1e-9} {
+        error "vultar::inverter: x = $x um puts the first PMOS gate [format %.3f $gate_left] um from the left edge, under $psd_gate um (pSD.b)"
+    }
+}
+
+proc vultar::inverter {args} {
+    variable T
+    variable rule
+    variable mos_row
+    variable psd_gate
+    variable inverter_defaults
+
+    set params [dict merge $inverter_defaults $args]
+    inverter_check $params
+    dict with params {}
+    set l $length
+
+    set items {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {$i > 0} {
+            lappend items [list g g$i $l]
+        }
+        lappend items [list c c$i]
+    }
+    lassign [mos_band $half [expr {$mos_row(n_top) - $w_n}] $mos_row(n_top)] n_lo n_hi
+    lassign [mos_band $half $mos_row(p_bottom) [expr {$mos_row(p_bottom) + $w_p}]] p_lo p_hi
+    set centres [strip n $x $n_lo $n_hi $items]
+    strip p $x $p_lo $p_hi $items
+    set right [dict get $centres right]
+
+    set gates {}
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend gates [dict get $centres g$i]
+    }
+    set sources {}
+    set outputs {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {($i % 2 == 0) == ($first eq "source")} {
+            lappend sources [dict get $centres c$i]
+        } else {
+            lappend outputs [dict get $centres c$i]
+        }
+    }
+
+    # Gates across the gap between the rows
+    set n_inner [mos_y $half $mos_row(n_top)]
+    set p_inner [mos_y $half $mos_row(p_bottom)]
+    foreach gate $gates {
+        poly_column $gate $l $n_inner $p_inner
+    }
+
+    # Sources to their rails, output from NMOS to PMOS
+    set n_end [mos_y $half [expr {$mos_row(n_top) - 0.1}]]
+    set p_end [mos_y $half [expr {$mos_row(p_bottom) + 0.1}]]
+    set vss [mos_y $half $T(vss_low_y)]
+    foreach source $sources {
+        wire m1 0.16 $source [mos_y $half [expr {$mos_row(n_top) - $w_n + 0.1}]] $source $vss
+        wire m1 0.16 $source [mos_y $half [expr {$mos_row(p_bottom) + $w_p - 0.1}]] $source $T(vdd_y)
+    }
+    foreach output $outputs {
+        wire m1 0.16 $output $n_end $output $p_end
+    }
+
+    # Gate contact between the rows
+    set y_between [mos_y $half $mos_row(y_between)]
+    set pad {}
+    set x_first [lindex $gates 0]
+    set x_last [lindex $gates end]
+    switch -- $input {
+        left {
+            set pad [list [lindex $sources 0] $y_between]
+            rect poly [lindex $sources 0] [expr {$y_between - 0.15}] $x_last [expr {$y_between + 0.15}]
+        }
+        right {
+            set pad [list [lindex $sources end] $y_between]
+            rect poly $x_first [expr {$y_between - 0.15}] [lindex $sources end] [expr {$y_between + 0.15}]
+        }
+        above {
+            set y_above [mos_y $half [expr {$mos_row(p_bottom) + $w_p + $mos_row(above_gap)}]]
+            set pad [list [lindex $outputs 0] $y_above]
+            set x1 [expr {min($x_first - $l / 2.0, [lindex $outputs 0])}]
+            set x2 [expr {max($x_last + $l / 2.0, [lindex $outputs 0])}]
+            rect poly $x1 [expr {$y_above - 0.15}] $x2 [expr {$y_above + 0.15}]
+        }
+        none {
+            if {$nf > 1} {
+                rect poly $x_first [expr {$y_between - 0.08}] $x_last [expr {$y_between + 0.08}]
+            }
+        }
+    }
+    if {$pad ne ""} {
+        pcont {*}$pad
+    }
+
+    set gate_high [expr {$x_last + $l / 2.0}]
+    set reach [expr {max($gate_high + $psd_gate, $right + $T(edge_diff))}]
+    return [dict create gates $gates sources $sources outputs $outputs \
+        out [lindex $outputs 0] pad $pad y_between $y_between right $right reach $reach \
+        n [list $n_lo $n_hi] p [list $p_lo $p_hi] pmos [list $x $p_lo $right $p_hi] \
+        gate_rail_end [mos_y $half [expr {$mos_row(p_bottom) + $w_p + $rule(poly_end)}]]]
+}
+
+# SWITCHED MOS-CAPACITOR UNIT
+
+# An NMOS switch in the lower NMOS row from Y to node C, gated by D, and an
+# NMOS capacitor in the upper NMOS row whose gate is C and whose source,
+# drain and bulk are VSS. The capacitor's gate poly runs down under the
+# middle rail to C, so the ntap strip is cut there. Units placed one pitch
+# apart share the capacitor's VSS contacts, and their links can be joined
+# at y_join, in the upper PMOS row, which the unit leaves empty.
+proc vultar::capunit_check {params} {
+    variable T
+    variable mos_rule
+    variable mos_row
+    variable capunit_defaults
+    mos_check capunit $capunit_defaults $params {x w_switch l_switch w_cap l_cap link} \
+        {w_switch w_cap} {l_switch l_cap}
+    if {[dict get $params link] < $mos_rule(min_length) - 1e-9} {
+        error "vultar::capunit: link = [dict get $params link] um is under the kit's minimum poly width of $mos_rule(min_length) um"
+    }
+    mos_limit capunit w_cap [expr {$mos_row(n_top) - $mos_row(n_bottom_min)}] $params
+    if {[dict get $params x] < $T(edge_diff) - 1e-9} {
+        error "vultar::capunit: x = [dict get $params x] um is under $T(edge_diff) um from the left edge"
+    }
+}
+
+# Pitch, link offset from x and half width of the ntap cut of a unit
+proc vultar::capunit_plan {args} {
+    variable rule
+    variable mos_rule
+    variable capunit_defaults
+    set params [dict merge $capunit_defaults $args]
+    capunit_check $params
+    dict with params {}
+    set switch_width [expr {2 * $rule(diff_cont) + 2 * $rule(cont) + 2 * $rule(cont_gate) + $l_switch}]
+    # Whole 0.01 um, so that the contacts half a pitch from the link stay on the grid
+    set pitch [expr {ceil(max($switch_width + $mos_rule(diff_space), \
+        $l_cap + 2 * $rule(cont_gate) + $rule(cont)) / 0.01 - 1e-6) * 0.01}]
+    set offset [expr {$switch_width - $rule(diff_cont) - $rule(cont) / 2.0}]
+    return [dict create pitch $pitch offset $offset cut_half [expr {$link / 2.0 + $rule(poly_diff)}] \
+        switch_width $switch_width]
+}
+
+proc vultar::capunit {args} {
+    variable T
+    variable rule
+    variable mos_rule
+    variable mos_row
+    variable capunit_defaults
+
+    set params [dict merge $capunit_defaults $args]
+    capunit_check $params
+    set plan [capunit_plan {*}$args]
+    dict with params {}
+    set pitch [dict get $plan pitch]
+
+    # Switch, with D contacted under it and C above it. The D pad sits 0.31 um
+    # under the switch, so that its corners keep the Metal1 space from the
+    # contacts on either side of the gate.
+    set s_lo [expr {$mos_row(n_top) - $w_switch}]
+    set s_hi $mos_row(n_top)
+    set y_d [expr {$s_lo - 0.31}]
+    if {$y_d - 0.12 < $T(rail_width) / 2.0 + $rule(metal1_wide_space) - 1e-9} {
+        error "vultar::capunit: w_switch = $w_switch um leaves no room for the gate contact under the switch (at most [format %.3f [expr {$s_hi - 0.87}]] um)"
+    }
+    set switch [strip n $x $s_lo $s_hi [list {c Y} [list g D $l_switch] {c C}]]
+    set x_y [dict get $switch Y]
+    set x_d [dict get $switch D]
+    set x_c [dict get $switch C]
+    pcont $x_d $y_d
+    poly_column $x_d $l_switch $y_d $s_lo
+
+    # The C pad clears the end of the D gate by the poly space
+    set y_c [expr {$s_hi + $rule(poly_end) + $mos_rule(poly_space) + 0.18}]
+    set y_bus [expr {$y_c + 0.12 + $rule(metal1_wide_space) + 0.12}]
+    pcont $x_c $y_c
+    wire m1 0.16 $x_c [expr {$s_hi - 0.1}] $x_c $y_c
+    wire m1 0.16 $x_y [expr {$s_hi - 0.1}] $x_y $y_bus
+
+    # Capacitor, centred on the link, its VSS contacts half a pitch away
+    lassign [mos_band high [expr {$mos_row(n_top) - $w_cap}] $mos_row(n_top)] c_lo c_hi
+    set extra [expr {($pitch - $l_cap - $rule(cont)) / 2.0 - $rule(cont_gate)}]
+    set c_x0 [expr {$x_c - $pitch / 2.0 - $rule(cont) / 2.0 - $rule(diff_cont)}]
+    set cap [strip n $c_x0 $c_lo $c_hi [list {c L} [list s [expr {$rule(cont_gate) + $extra}]] \
+        [list g G $l_cap] [list s $extra] {c R}]]
+    foreach contact {L R} {
+        wire m1 0.16 [dict get $cap $contact] [expr {$c_hi - 0.1}] [dict get $cap $contact] $T(vss_high_y)
+    }
+    poly_column $x_c $link $y_c [expr {$c_lo - $rule(poly_end)}]
+
+    set cut_half [dict get $plan cut_half]
+    set right [expr {max([dict get $switch right], [dict get $cap right])}]
+    return [dict create pitch $pitch x_y $x_y x_d $x_d x_c $x_c y_d $y_d y_c $y_c y_bus $y_bus \
+        cut [list [expr {$x_c - $cut_half}] [expr {$x_c + $cut_half}]] \
+        switch_right [dict get $switch right] right $right \
+        reach [expr {$right + $T(edge_diff)}] \
+        y_join [mos_y high [expr {$mos_row(p_bottom) + 0.5}]]]
+}
+
+# FRAME
+
+proc vultar::mos_width {reach} {
+    variable T
+    return [expr {int(ceil($reach / $T(site_width) - 1e-6)) * $T(site_width)}]
+}
+
+# Rails, the full NWell band, taps, PMOS strips stretched to near side edges,
+# the frame and the supply pins. cuts lists the x1 x2 spans of the ntap strip
+# that poly crosses.
+proc vultar::mos_frame {width args} {
+    variable T
+    variable psd_stretch
+    set params [dict merge {cuts {} pmos {} vdd_index 0 vss_index 0} $args]
+    foreach key [dict keys $params] {
+        if {$key ni {cuts pmos vdd_index vss_index}} {
+            error "vultar::mos_frame: unknown parameter $key"
+        }
+    }
+    dict with params {}
+    set sites [expr {$width / $T(site_width)}]
+    if {abs($sites - round($sites)) > 1e-6} {
+        error "vultar::mos_frame: width $width um is not a whole number of [format %.2f $T(site_width)] um sites"
+    }
+    foreach index [list $vdd_index $vss_index] {
+        if {![string is integer -strict $index] || $index < 1} {
+            error "vultar::mos_frame: vdd_index and vss_index must be port numbers"
+        }
+    }
+
+    foreach rect $pmos {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 < $psd_stretch - 1e-9} {
+            rect pdiff $T(edge_diff) $y1 $x1 $y2
+        }
+        if {$width - $x2 < $psd_stretch - 1e-9} {
+            rect pdiff $x2 $y1 [expr {$width - $T(edge_diff)}] $y2
+        }
+    }
+
+    rails $width
+    nwell [expr {-$T(nwell_overhang)}] [expr {$width + $T(nwell_overhang)}]
+    tap p $T(vss_low_y) 0 $width
+    tap p $T(vss_high_y) 0 $width
+    set x 0.0
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut x1 x2
+        if {![tap_holds $x $x1]} {
+            error "vultar::mos_frame: the ntap strip from [format %.3f $x] to [format %.3f $x1] um holds no contact"
+        }
+        tap n $T(vdd_y) $x $x1
+        set x $x2
+    }
+    if {![tap_holds $x $width]} {
+        error "vultar::mos_frame: the ntap strip from [format %.3f $x] to [format %.3f $width] um holds no contact"
+    }
+    tap n $T(vdd_y) $x $width
+
+    frame $width
+    set half [expr {$T(rail_width) / 2.0}]
+    pin VDD 0 [expr {$T(vdd_y) - $half}] 1.0 [expr {$T(vdd_y) + $half}] $vdd_index inout power
+    pin VSS 0 [expr {-$half}] 1.0 $half $vss_index inout ground
+    pin VSS 0 [expr {$T(height) - $half}] 1.0 [expr {$T(height) + $half}] $vss_index inout ground
+}
