@@ -1,6 +1,7 @@
 set char_folder [file dirname [file normalize [info script]]]
 source [file join $char_folder spice.tcl]
 source [file join $char_folder corners.tcl]
+source [file join $char_folder clocked.tcl]
 
 namespace eval char {
     variable least_transition 0.01      ;# ns, 20% to 80%
@@ -223,10 +224,63 @@ proc char::arcs {inputs output function} {
     return $arcs
 }
 
+# Whether an arc of this sense is a clock's, which char/clocked.tcl runs
+proc char::clocked {sense} {
+    if {$sense in {rising_edge clearing_edge}} {
+        return 1
+    }
+    if {$sense in {positive_unate negative_unate}} {
+        return 0
+    }
+    fail "no arc has the sense $sense"
+}
+
+# Arcs cut down to the side state that agrees with `levels` (pin and level
+# pairs) on every pin it names
+proc char::slowest_sides {arcs levels} {
+    set result {}
+    foreach arc $arcs {
+        set kept {}
+        foreach side [lindex $arc 3] {
+            set agrees 1
+            dict for {pin level} $levels {
+                if {[dict exists $side $pin] && [dict get $side $pin] != $level} {
+                    set agrees 0
+                }
+            }
+            if {$agrees} {
+                lappend kept $side
+            }
+        }
+        if {[llength $kept] != 1} {
+            fail "[llength $kept] side states of [lindex $arc 1] to [lindex $arc 0] agree with the slowest state {$levels}, not one"
+        }
+        lappend result [lreplace $arc 3 3 $kept]
+    }
+    return $result
+}
+
 # DECKS
 
 proc char::number {value} {
     return [format %.6g $value]
+}
+
+# Title, models, the cell as XDUT and its supplies: the head of every deck
+proc char::deck_head {setup title} {
+    dict with setup {}
+    set text "* $title\n"
+    append text [corners::models $corner $kit]
+    append text ".include $netlist\n"
+    append text "XDUT [join $ports] $cell\n"
+    append text "VVDD VDD 0 [number $vdd]\nVVSS VSS 0 0\n"
+    return $text
+}
+
+# A pulse from 0 to VDD that rises at t1 and falls at t2, each ramp in ns
+proc char::pulse {vdd t1 t2 ramp} {
+    return "PWL(0 0 [number $t1]n 0 [number [expr {$t1 + $ramp}]]n [number $vdd]\
+        [number $t2]n [number $vdd] [number [expr {$t2 + $ramp}]]n 0)"
 }
 
 # A time in ns on the grid of a step in ps, rounded up
@@ -264,11 +318,7 @@ proc char::timing_deck {setup related side transition loads} {
     set stop [expr {$t2 + $hold}]
     set out [string tolower $output]
 
-    set text "* $cell $related to $output at $corner, transition $transition ns\n"
-    append text [corners::models $corner $kit]
-    append text ".include $netlist\n"
-    append text "XDUT [join $ports] $cell\n"
-    append text "VVDD VDD 0 [number $vdd]\nVVSS VSS 0 0\n"
+    set text [deck_head $setup "$cell $related to $output at $corner, transition $transition ns"]
     set corners_of_input [list 0 0 $t0 0 [expr {$t0 + $first_ramp}] $vdd $t1 $vdd [expr {$t1 + $ramp}] 0 \
         $t2 0 [expr {$t2 + $ramp}] $vdd]
     set pairs {}
@@ -341,11 +391,7 @@ proc char::timing_deck {setup related side transition loads} {
 
 proc char::leakage_deck {setup} {
     dict with setup {}
-    set text "* $cell leakage at $corner\n"
-    append text [corners::models $corner $kit]
-    append text ".include $netlist\n"
-    append text "XDUT [join $ports] $cell\n"
-    append text "VVDD VDD 0 [number $vdd]\nVVSS VSS 0 0\n"
+    set text [deck_head $setup "$cell leakage at $corner"]
     foreach pin $inputs {
         append text "VIN_$pin $pin 0 0\n"
     }
@@ -385,7 +431,7 @@ proc char::setup {cell netlist inputs outputs corner {hold_per_pf 5.0}} {
     return [dict create cell $cell netlist [file normalize $netlist] ports $ports bipolars $bipolars \
         inputs $inputs outputs $outputs corner $corner kit [spice::kit] vdd [corners::get $corner vdd] \
         least_load $least_load output "" sense "" low_level 0.0 high_level [corners::get $corner vdd] \
-        hold_per_pf $hold_per_pf slope 0]
+        hold_per_pf $hold_per_pf slope 0 start {} registers {}]
 }
 
 # Thresholds follow the output's own swing where it is reduced, else the rails
@@ -406,7 +452,6 @@ proc char::arc_setup {setup output sense} {
 
 # Figures of each load of a batch, in ns, pF, pJ, mA and fC
 proc char::batch_points {log setup loads window} {
-    variable settle_share
     dict with setup {}
     set needed {load start start_early first first_early second second_early}
     foreach edge {1 2} {
@@ -418,24 +463,13 @@ proc char::batch_points {log setup loads window} {
     foreach bipolar $bipolars {
         lappend needed ic_[lindex $bipolar 0]_1 ic_[lindex $bipolar 0]_2
     }
-    set records [spice::records $log point $needed]
-    if {[llength $records] != [llength $loads]} {
-        fail "[llength $records] results for [llength $loads] loads in a batch of $cell at $corner"
-    }
+    set records [settled_records $log $setup $loads $needed batch]
     set t1 [dict get $window t1]
     set t2 [dict get $window t2]
     set ramp [dict get $window ramp]
     set hold [dict get $window hold]
     set points {}
     foreach record $records load $loads {
-        if {abs([dict get $record load] * 1e12 - $load) > 1e-6 * $load} {
-            fail "a batch of $cell at $corner gave load [dict get $record load] where $load pF was asked"
-        }
-        foreach {level early} {start start_early first first_early second second_early} {
-            if {abs([dict get $record $level] - [dict get $record $early]) > $settle_share * $vdd} {
-                fail "$cell $output did not settle at $corner with $load pF ([dict get $record $early] V then [dict get $record $level] V)"
-            }
-        }
         set point [dict create load $load]
         foreach edge {1 2} begin [list $t1 $t2] {
             set rising [expr {($edge == 2) == ($sense eq "positive_unate")}]
@@ -463,6 +497,28 @@ proc char::batch_points {log setup loads window} {
         lappend points $point
     }
     return $points
+}
+
+# Point lines of a batch, one per load in order, each with the output
+# settled at the end of every hold
+proc char::settled_records {log setup loads needed what} {
+    variable settle_share
+    dict with setup {}
+    set records [spice::records $log point $needed]
+    if {[llength $records] != [llength $loads]} {
+        fail "[llength $records] results for [llength $loads] loads in a $what of $cell at $corner"
+    }
+    foreach record $records load $loads {
+        if {abs([dict get $record load] * 1e12 - $load) > 1e-6 * $load} {
+            fail "a $what of $cell at $corner gave load [dict get $record load] where $load pF was asked"
+        }
+        foreach {level early} {start start_early first first_early second second_early} {
+            if {abs([dict get $record $level] - [dict get $record $early]) > $settle_share * $vdd} {
+                fail "$cell $output did not settle at $corner with $load pF ([dict get $record $early] V then [dict get $record $level] V)"
+            }
+        }
+    }
+    return $records
 }
 
 # Largest collector current of a point as a share of each device's rating
@@ -559,7 +615,8 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
                 set transition_index 0
                 foreach transition $transitions {
                     set name ${tag}_[corners::short $corner]_${arc_index}_${side_index}_$transition_index
-                    lassign [timing_deck $arc_setup $related $side $transition $loads] text window
+                    set deck [expr {[clocked $sense] ? "clocked_deck" : "timing_deck"}]
+                    lassign [$deck $arc_setup $related $side $transition $loads] text window
                     lappend batches [list $name $text]
                     dict set windows $name $window
                     dict set names $corner $arc_index $side_index $transition_index $name
@@ -582,7 +639,8 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
                 for {set transition_index 0} {$transition_index < [llength $transitions]} {incr transition_index} {
                     set name [dict get $names $corner $arc_index $side_index $transition_index]
                     set folder [file join $folder_root $name]
-                    if {[catch {batch_points [dict get $logs $folder] $arc_setup $loads [dict get $windows $name]} points]} {
+                    set reader [expr {[clocked $sense] ? "clocked_points" : "batch_points"}]
+                    if {[catch {$reader [dict get $logs $folder] $arc_setup $loads [dict get $windows $name]} points]} {
                         fail "[regsub {^char: } $points {}] (see $folder/run.log)"
                     }
                     lappend rows $points
@@ -704,29 +762,108 @@ proc char::characterise {folder_root cell liberty_corners} {
     foreach corner $all_corners {
         dict set setups $corner [setup $name $netlist $inputs $outputs $corner $hold_per_pf]
     }
+    set registers [expr {[dict exists $cell registers] ? [dict get $cell registers] : {}}]
     set arcs {}
     foreach output $outputs {
         if {![dict exists $functions $output]} {
             fail "$name has no function for $output"
         }
-        lappend arcs {*}[arcs $inputs $output [dict get $functions $output]]
+        if {[dict size $registers] == 0} {
+            lappend arcs {*}[arcs $inputs $output [dict get $functions $output]]
+        }
+    }
+    if {[dict size $registers]} {
+        set arcs [clocked_arcs $inputs $registers]
     }
     if {[llength $arcs] == 0} {
         fail "$name has no input that switches an output"
     }
 
+    # A cell may name the one side state that is its slowest
+    if {[dict exists $cell slowest]} {
+        set arcs [slowest_sides $arcs [dict get $cell slowest]]
+    }
+
     # LEAKAGE AND SETTLED LEVELS
+    set start [expr {[dict exists $cell start] ? [dict get $cell start] : {}}]
+    foreach corner $all_corners {
+        dict set setups $corner start $start
+        dict set setups $corner registers $registers
+    }
     set batches {}
     foreach corner $all_corners {
-        lappend batches [list leakage_[corners::short $corner] [leakage_deck [dict get $setups $corner]]]
+        set short [corners::short $corner]
+        if {[dict size $registers] == 0} {
+            lappend batches [list leakage_$short [leakage_deck [dict get $setups $corner]]]
+            continue
+        }
+        set index 0
+        foreach state [states $inputs] {
+            lappend batches [list leakage_${short}_$index [clocked_leakage_deck [dict get $setups $corner] $state]]
+            incr index
+        }
+        set index 0
+        foreach deck [clocked_level_decks [dict get $setups $corner] $registers] {
+            lappend batches [list levels_${short}_$index [lindex $deck 2]]
+            incr index
+        }
     }
     set logs [run_batches $folder_root $batches]
     set leakage {}
     foreach corner $all_corners {
-        set log [dict get $logs [file join $folder_root leakage_[corners::short $corner]]]
-        lassign [leakage_states $log [dict get $setups $corner] $functions] states swing
+        set short [corners::short $corner]
+        set setup [dict get $setups $corner]
+        if {[dict size $registers] == 0} {
+            set log [dict get $logs [file join $folder_root leakage_$short]]
+            lassign [leakage_states $log $setup $functions] states swing
+        } else {
+            set states {}
+            set index 0
+            foreach state [states $inputs] {
+                set log [dict get $logs [file join $folder_root leakage_${short}_$index]]
+                lappend states [when $inputs $state] [clocked_leakage $log $setup $state]
+                incr index
+            }
+            set named {}
+            set index 0
+            foreach deck [clocked_level_decks $setup $registers] {
+                lappend named [lindex $deck 0] [lindex $deck 1] [dict get $logs [file join $folder_root levels_${short}_$index]]
+                incr index
+            }
+            set swing [clocked_levels $named $setup $registers]
+        }
         dict set leakage $corner $states
         dict set setups $corner swing $swing
+    }
+
+    # INPUTS THAT SWITCH NO OUTPUT
+    set switching [lsort -unique [lmap arc $arcs {lindex $arc 1}]]
+    set still {}
+    foreach pin $inputs {
+        if {$pin ni $switching} {
+            lappend still $pin
+        }
+    }
+    set batches {}
+    set windows {}
+    foreach corner $liberty_corners {
+        foreach pin $still {
+            set batch still_[corners::short $corner]_$pin
+            lassign [still_deck [dict get $setups $corner] $pin] text window
+            lappend batches [list $batch $text]
+            dict set windows $corner $pin $window
+        }
+    }
+    set still_figures {}
+    if {[llength $batches]} {
+        set logs [run_batches $folder_root $batches]
+        foreach corner $liberty_corners {
+            foreach pin $still {
+                set log [dict get $logs [file join $folder_root still_[corners::short $corner]_$pin]]
+                dict set still_figures $corner $pin [still_figures $log [dict get $setups $corner] $pin \
+                    [dict get $windows $corner $pin] [dict get $leakage $corner]]
+            }
+        }
     }
 
     # MAX_CAPACITANCE
@@ -757,7 +894,8 @@ proc char::characterise {folder_root cell liberty_corners} {
     }
 
     # TABLES
-    set result [dict create cell $name inputs $inputs outputs $outputs functions $functions \
+    set result [dict create cell $name inputs $inputs outputs $outputs functions $functions registers $registers \
+        internal [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}] \
         bipolars [dict get $setups [lindex $all_corners 0] bipolars] \
         max_capacitance $max_capacitance search $trials transitions $transitions loads $loads \
         load_bend $load_bend transition_bend $transition_bend \
@@ -769,12 +907,21 @@ proc char::characterise {folder_root cell liberty_corners} {
         set arc_tables {}
         set arc_index 0
         foreach arc $arcs {
-            lappend arc_tables [tables $arc [dict get $results $corner $arc_index] $setup \
+            set maker [expr {[clocked [lindex $arc 2]] ? "clocked_tables" : "tables"}]
+            lappend arc_tables [$maker $arc [dict get $results $corner $arc_index] $setup \
                 $inputs [dict get $leakage $corner] $transitions $loads]
             incr arc_index
         }
         dict set corner_result arcs $arc_tables
-        dict set corner_result capacitance [capacitances $inputs $arc_tables]
+        set capacitance [capacitances $switching $arc_tables]
+        set pin_power {}
+        foreach pin $still {
+            lassign [dict get $still_figures $corner $pin] pin_capacitance energies
+            dict set capacitance $pin $pin_capacitance
+            dict set pin_power $pin $energies
+        }
+        dict set corner_result capacitance $capacitance
+        dict set corner_result pin_power $pin_power
         dict set result corners $corner $corner_result
     }
     return $result
@@ -789,6 +936,9 @@ proc char::bends {results transitions loads} {
         dict for {arc_index sides} $arcs {
             dict for {side_index rows} $sides {
                 foreach edge {edge1 edge2} {
+                    if {![dict exists [lindex $rows 0 0] $edge delay]} {
+                        continue
+                    }
                     set table [lmap row $rows {lmap point $row {dict get $point $edge delay}}]
                     foreach row $table {
                         set bend [worst_bend $loads $row]
@@ -850,6 +1000,15 @@ proc char::greatest {tables} {
     return $result
 }
 
+# Span of an output's settled levels, or VDD where none were measured
+proc char::output_swing {setup output} {
+    if {[dict exists $setup swing $output]} {
+        lassign [dict get $setup swing $output] low high
+        return [expr {$high - $low}]
+    }
+    return [dict get $setup vdd]
+}
+
 # Liberty tables of one arc at one corner. Each entry is the slowest side
 # state (the greatest delay, slew and energy apart). Energy is drawn from
 # VDD less the leakage of the state reached and, on a rising output, the
@@ -857,11 +1016,7 @@ proc char::greatest {tables} {
 proc char::tables {arc sides setup inputs leakage transitions loads} {
     lassign $arc output related sense side_states condition
     set vdd [dict get $setup vdd]
-    set swing $vdd
-    if {[dict exists $setup swing $output]} {
-        lassign [dict get $setup swing $output] low high
-        set swing [expr {$high - $low}]
-    }
+    set swing [output_swing $setup $output]
     set rise_edge [expr {$sense eq "positive_unate" ? "edge2" : "edge1"}]
     set fall_edge [expr {$sense eq "positive_unate" ? "edge1" : "edge2"}]
     set collected [dict create]

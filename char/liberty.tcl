@@ -88,6 +88,19 @@ proc liberty::table {indent name template transitions loads rows} {
     return $text
 }
 
+# Table over the input transition alone, for a pin's own power
+proc liberty::table_1d {indent name template transitions values} {
+    if {[llength $values] != [llength $transitions]} {
+        fail "$name has [llength $values] values for [llength $transitions] transitions"
+    }
+    set pad [string repeat " " $indent]
+    set text "$pad$name ($template) {\n"
+    append text "$pad  index_1 ([index $transitions]);\n"
+    append text "$pad  values ([index $values]);\n"
+    append text "$pad}\n"
+    return $text
+}
+
 proc liberty::cell_text {result corner area} {
     set name [dict get $result cell]
     set data [dict get $result corners $corner]
@@ -103,6 +116,21 @@ proc liberty::cell_text {result corner area} {
     append text "    cell_leakage_power : [number $average];\n"
     foreach {condition value} $leakage {
         append text "    leakage_power () {\n      value : [number $value];\n      when : \"$condition\";\n    }\n"
+    }
+    set registers [expr {[dict exists $result registers] ? [dict get $result registers] : {}}]
+    set clocks {}
+    dict for {register description} $registers {
+        append text "    ff ($register, ${register}N) {\n"
+        append text "      clocked_on : \"[dict get $description clock]\";\n"
+        append text "      next_state : \"[dict get $description next]\";\n"
+        append text "      clear : \"[dict get $description clear]\";\n"
+        append text "    }\n"
+        lappend clocks [dict get $description clock]
+    }
+    if {[dict exists $result internal]} {
+        dict for {pin function} [dict get $result internal] {
+            append text "    pin ($pin) {\n      direction : \"internal\";\n      function : \"$function\";\n    }\n"
+        }
     }
     foreach pin [dict get $result outputs] {
         append text "    pin ($pin) {\n"
@@ -121,13 +149,29 @@ proc liberty::cell_text {result corner area} {
                 append text "        when : \"[dict get $arc when]\";\n"
                 append text "        sdf_cond : \"[dict get $arc when]\";\n"
             }
-            append text "        timing_sense : [dict get $arc sense];\n"
-            append text "        timing_type : combinational;\n"
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            set clocked [char::clocked [dict get $arc sense]]
+            if {$clocked} {
+                # A clock that clears the register is a rising_edge arc
+                # with fall tables only
+                set edge [expr {[dict get $arc sense] eq "rising_edge" ? "rise" : "fall"}]
+                append text "        timing_sense : non_unate;\n"
+                append text "        timing_type : rising_edge;\n"
+                set kinds [list cell_$edge ${edge}_transition]
+                set powers [list ${edge}_power]
+            } else {
+                append text "        timing_sense : [dict get $arc sense];\n"
+                append text "        timing_type : combinational;\n"
+                set kinds {cell_rise rise_transition cell_fall fall_transition}
+                set powers {rise_power fall_power}
+            }
+            foreach kind $kinds {
                 append text [table 8 $kind delay_$size $transitions $loads [dict get $tables $kind]]
             }
             variable supply_attributes
             foreach {attribute kind} $supply_attributes {
+                if {$clocked && ![string match *_${edge}* $kind]} {
+                    continue
+                }
                 check_shape $attribute $transitions $loads [dict get $tables $kind]
                 set rows [lmap row [dict get $tables $kind] {join [lmap value $row {number $value}] {, }}]
                 append text "        $attribute : \"[join $rows { ; }]\";\n"
@@ -138,7 +182,7 @@ proc liberty::cell_text {result corner area} {
             if {[dict get $arc when] ne ""} {
                 append text "        when : \"[dict get $arc when]\";\n"
             }
-            foreach kind {rise_power fall_power} {
+            foreach kind $powers {
                 append text [table 8 $kind energy_$size $transitions $loads [dict get $tables $kind]]
             }
             append text "      }\n"
@@ -149,10 +193,37 @@ proc liberty::cell_text {result corner area} {
         set capacitance [dict get $data capacitance $pin]
         append text "    pin ($pin) {\n"
         append text "      direction : \"input\";\n"
+        if {$pin in $clocks} {
+            append text "      clock : true;\n"
+        }
         append text "      max_transition : [number [lindex $transitions end]];\n"
         append text "      capacitance : [number [dict get $capacitance capacitance]];\n"
         append text "      rise_capacitance : [number [dict get $capacitance rise]];\n"
         append text "      fall_capacitance : [number [dict get $capacitance fall]];\n"
+
+        # The clock's fall and a code input's edges switch no output, so
+        # their energy is the pin's own
+        foreach arc [dict get $data arcs] {
+            if {[dict get $arc related] eq $pin && [dict get $arc sense] eq "rising_edge"} {
+                append text "      internal_power () {\n"
+                append text [table_1d 8 fall_power clock_energy_[llength $transitions] $transitions \
+                    [dict get $arc tables clock_fall_power]]
+                append text "      }\n"
+                break
+            }
+        }
+        if {[dict exists $data pin_power $pin]} {
+            dict for {condition pair} [dict get $data pin_power $pin] {
+                append text "      internal_power () {\n"
+                if {$condition ne ""} {
+                    append text "        when : \"$condition\";\n"
+                }
+                foreach kind {rise_power fall_power} value $pair {
+                    append text "        $kind (scalar) {\n          values (\"[number $value]\");\n        }\n"
+                }
+                append text "      }\n"
+            }
+        }
         append text "    }\n"
     }
     append text "  }\n"
@@ -223,6 +294,18 @@ proc liberty::library_text {corner results sizes} {
         }
     }
     foreach result $results {
+        set transitions [dict get $result transitions]
+        set template clock_energy_[llength $transitions]
+        if {![dict exists $result registers] || [dict size [dict get $result registers]] == 0 || $template in $templates} {
+            continue
+        }
+        lappend templates $template
+        append text "  power_lut_template ($template) {\n"
+        append text "    variable_1 : input_transition_time;\n"
+        append text "    index_1 ([index $transitions]);\n"
+        append text "  }\n"
+    }
+    foreach result $results {
         set cell [dict get $result cell]
         if {![dict exists $result corners $corner]} {
             fail "$cell was not characterised at $corner"
@@ -261,7 +344,8 @@ proc liberty::supply_text {corner results} {
     return $text
 }
 
-# Settled output levels of every corner, from the DC runs of each input state
+# Settled output levels of every corner, from the DC runs of each input state,
+# or for a clocked cell the transient runs with each register empty and set
 proc liberty::levels_text {results} {
     variable generator
     set text "# Generated by $generator from the results of char/char.tcl. Do not edit.\n"
@@ -299,8 +383,14 @@ proc liberty::specify_delays {path cell output} {
     set delays {}
     foreach arc [dict get $outputs $output arcs] {
         set related [dict get $arc related_pin]
+        if {[dict get $arc timing_type] eq "rising_edge"} {
+            set related "posedge $related"
+        }
         set pair {}
         foreach kind {cell_rise cell_fall} {
+            if {![dict exists $arc $kind]} {
+                continue
+            }
             set value [lindex [dict get $arc $kind] $specify_transition_index $specify_load_index]
             if {$value eq ""} {
                 fail "$kind of $cell has no number at row $specify_transition_index, column $specify_load_index"
@@ -308,9 +398,7 @@ proc liberty::specify_delays {path cell output} {
             lappend pair $value
         }
         if {[dict exists $delays $related]} {
-            lassign [dict get $delays $related] rise fall
-            lassign $pair new_rise new_fall
-            set pair [list [expr {max($rise, $new_rise)}] [expr {max($fall, $new_fall)}]]
+            set pair [lmap old [dict get $delays $related] new $pair {expr {max($old, $new)}}]
         }
         dict set delays $related $pair
     }
@@ -336,13 +424,34 @@ proc liberty::verilog_text {cell description liberty_path} {
         append text "    input $pin;\n"
     }
     append text "\n"
+    set registers [expr {[dict exists $description registers] ? [dict get $description registers] : {}}]
+    if {[dict size $registers]} {
+        foreach register [dict keys $registers] {
+            append text "    reg $register = 1'b0;\n"
+        }
+        dict for {pin function} [dict get $description internal] {
+            append text "    wire $pin = [verilog_expression $function];\n"
+        }
+        dict for {register item} $registers {
+            set clear [dict get $item clear]
+            append text "\n    always @(posedge [dict get $item clock] or posedge $clear)\n"
+            append text "        if ($clear) $register <= 1'b0;\n"
+            append text "        else $register <= 1'b[dict get $item next];\n"
+        }
+        append text "\n"
+    }
     foreach pin $outputs {
         append text "    assign $pin = [verilog_expression [dict get $description functions $pin]];\n"
     }
     append text "\n    specify\n"
     foreach pin $outputs {
-        dict for {related pair} [specify_delays $liberty_path $cell $pin] {
-            append text [format "        (%s => %s) = (%s, %s);\n" $related $pin [number [lindex $pair 0]] [number [lindex $pair 1]]]
+        dict for {related delays} [specify_delays $liberty_path $cell $pin] {
+            set values [join [lmap value $delays {number $value}] {, }]
+            if {[string match "posedge *" $related]} {
+                append text "        ($related => ($pin +: 1'b1)) = ($values);\n"
+            } else {
+                append text "        ($related => $pin) = ($values);\n"
+            }
         }
     }
     append text "    endspecify\nendmodule\n`endcelldefine\n"

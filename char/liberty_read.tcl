@@ -308,11 +308,19 @@ proc liberty::reader::cell {path cell} {
     return $outputs
 }
 
-# One timing group's cell_rise indexes, or nothing for a group without cell_rise
+# One timing group's indexes and delay tables, or nothing for a group
+# without cell_rise. A rising_edge group may hold cell_rise or cell_fall
+# alone, and its indexes are then the table's it has.
 proc liberty::reader::arc {path text cell pin timing templates time_scale load_scale} {
     set body [dict get $timing body]
     set where "$path line [line $text [dict get $timing at]]"
+    set type [attribute $body timing_type]
+    set first cell_rise
     set tables [find $body group cell_rise]
+    if {![llength $tables] && $type eq "rising_edge"} {
+        set first cell_fall
+        set tables [find $body group cell_fall]
+    }
     if {![llength $tables]} {
         return {}
     }
@@ -321,9 +329,9 @@ proc liberty::reader::arc {path text cell pin timing templates time_scale load_s
         fail "$where: a timing group of $cell/$pin has no related_pin"
     }
     set table [lindex $tables 0]
-    set arc [dict create related_pin $related]
+    set arc [dict create related_pin $related timing_type [expr {$type eq "" ? "combinational" : $type}]]
     foreach key {index_1 index_2} scale [list $time_scale $load_scale] {
-        set what "$key of cell_rise from $related to $cell/$pin"
+        set what "$key of $first from $related to $cell/$pin"
         set found [find [dict get $table body] complex $key]
         if {![llength $found]} {
             set template [lindex [dict get $table args] 0]
@@ -338,6 +346,9 @@ proc liberty::reader::arc {path text cell pin timing templates time_scale load_s
     }
     foreach kind {cell_rise cell_fall} {
         set found [find $body group $kind]
+        if {![llength $found] && $type eq "rising_edge"} {
+            continue
+        }
         if {![llength $found]} {
             fail "$where: the timing group from $related to $cell/$pin has no $kind"
         }

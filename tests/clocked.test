@@ -1,0 +1,364 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests support.tcl]
+source [file join $root char liberty.tcl]
+corners::load [file join $root signoff vultar.limits.toml]
+
+proc case {name} {
+    return [file join $::root tests cases $name]
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected"
+}
+
+set pfd [dict get $cells::library vultar_pfd_1]
+set registers [dict get $pfd registers]
+
+# ARCS OF THE REGISTERS
+test clocked-arcs-1 {each register is set by its own clock and cleared by the other, with both levels of the other input} -body {
+    char::clocked_arcs {REF FB} $registers
+} -result {{UP REF rising_edge {{FB 0} {FB 1}} {} IQU} {DN FB rising_edge {{REF 0} {REF 1}} {} IQD} {UP FB clearing_edge {{REF 0} {REF 1}} {} IQU} {DN REF clearing_edge {{FB 0} {FB 1}} {} IQD}}
+
+test clocked-arcs-2 {a clock that is no input fails} -body {
+    char::clocked_arcs {REF} $registers
+} -returnCodes error -result {char: register IQD is clocked by FB, which is no input}
+
+test clocked-arcs-3 {a register that loads its data is refused} -body {
+    char::clocked_arcs {CK D} {Q {clock CK next D clear R output QO}}
+} -returnCodes error -result {char: register Q loads D; only a register that is set by its clock is handled}
+
+test clocked-kind-1 {both clock senses take the clocked decks, both unate senses the timing decks, others fail} -body {
+    list [char::clocked rising_edge] [char::clocked clearing_edge] [char::clocked positive_unate] \
+        [char::clocked negative_unate] [catch {char::clocked non_unate} message] $message
+} -result {1 1 0 0 1 {char: no arc has the sense non_unate}}
+
+# LEVELS
+set level_setup [dict create cell vultar_pfd_1 corner typ_1p20V_25C inputs {REF FB} outputs {UP DN} vdd 1.2]
+
+# Named logs as clocked_level_decks lists them: four empty states, then each register set
+proc level_logs {args} {
+    set levels [dict create empty0 {0.0 0.0} empty1 {0.0 0.0} empty2 {0.0 0.0} empty3 {0.0 0.0} \
+        IQU {1.2 0.0} IQD {0.0 1.2}]
+    foreach {name pair} $args {
+        dict set levels $name $pair
+    }
+    set logs {}
+    dict for {name pair} $levels {
+        lassign $pair up dn
+        set kind [expr {[string match empty* $name] ? "empty" : "set"}]
+        lappend logs $kind $name "Circuit: levels\nlevel out_up=$up out_dn=$dn\n"
+    }
+    return $logs
+}
+
+test clocked-levels-1 {each output swings from its highest empty level to its lowest set level} -body {
+    char::clocked_levels [level_logs empty2 {0.02 0.01} IQU {1.19 0.0}] $level_setup $registers
+} -result {UP {0.02 1.19 0} DN {0.01 1.2 0}}
+
+test clocked-levels-2 {the highest low level is kept, in either order} -body {
+    list [dict get [char::clocked_levels [level_logs empty0 {0.05 0.0} empty3 {0.01 0.0}] $level_setup $registers] UP] \
+        [dict get [char::clocked_levels [level_logs empty0 {0.01 0.0} empty3 {0.05 0.0}] $level_setup $registers] UP]
+} -result {{0.05 1.2 0} {0.05 1.2 0}}
+
+test clocked-levels-3 {a set level just past 10% short of VDD is reduced, one just inside is not} -body {
+    list [lindex [dict get [char::clocked_levels [level_logs IQU {1.081 0.0}] $level_setup $registers] UP] 2] \
+        [lindex [dict get [char::clocked_levels [level_logs IQU {1.079 0.0}] $level_setup $registers] UP] 2]
+} -result {0 1}
+
+test clocked-levels-4 {an output high in an empty state fails} -body {
+    char::clocked_levels [level_logs empty1 {0.0 0.7}] $level_setup $registers
+} -returnCodes error -result {char: vultar_pfd_1 DN stands at 0.7 V after the empty run empty1 at typ_1p20V_25C, but should be 0}
+
+test clocked-levels-5 {a register that does not set its output fails} -body {
+    char::clocked_levels [level_logs IQD {0.0 0.5}] $level_setup $registers
+} -returnCodes error -result {char: vultar_pfd_1 DN stands at 0.5 V after the set run IQD at typ_1p20V_25C, but should be 1}
+
+test clocked-levels-6 {a run that printed no levels fails} -body {
+    set logs [level_logs]
+    lset logs 2 "Circuit: levels\n"
+    char::clocked_levels $logs $level_setup $registers
+} -returnCodes error -result {char: the empty run empty0 of vultar_pfd_1 at typ_1p20V_25C printed no levels}
+
+test clocked-levels-7 {a garbled level fails} -body {
+    set logs [level_logs]
+    lset logs 2 "level out_up=0.0.1 out_dn=0.0\n"
+    char::clocked_levels $logs $level_setup $registers
+} -returnCodes error -match glob -result {spice: unreadable figure 'out_up=0.0.1'*}
+
+# DECK
+set clocked_setup [char::arc_setup [dict replace [char::setup vultar_pfd_1 [case clocked_netlist.sp] {REF FB} {UP DN} \
+    typ_1p20V_25C] start {SU 0 SBU vdd}] UP rising_edge]
+
+# A 10 ps transition is a ramp of 16.667 ps. The side input rises at 0.1 ns,
+# the clock 1 ns after its ramp, on the 1 ps grid (1.117 ns). The hold is the
+# ramp, 1.5 ns and 5 ns/pF x 0.3 pF, so the clock falls at 4.134 ns.
+test clocked-deck-1 {the clock rises after the side input has set its register, and falls one hold later} -body {
+    lassign [char::clocked_deck $clocked_setup REF {FB 1} 0.01 {0.001 0.3}] text window
+    list [regexp -line {^VIN REF 0 PWL\(0 0 1.117n 0 1.13367n 1.2 4.134n 1.2 4.15067n 0\)$} $text] \
+        [regexp -line {^VSIDE_FB FB 0 PWL\(0 0 0.1n 0 0.116667n 1.2\)$} $text] \
+        [regexp -line {^\.ic v\(xdut.su\)=0$} $text] [regexp -line {^\.ic v\(xdut.sbu\)=1.2$} $text] \
+        [dict get $window t1] [dict get $window t2]
+} -result {1 1 1 1 1.117 4.134}
+
+test clocked-deck-2 {with its side input low the clock rises at the same time} -body {
+    lassign [char::clocked_deck $clocked_setup REF {FB 0} 0.01 {0.001}] text window
+    list [regexp -line {^VSIDE_FB FB 0 PWL\(0 0\)$} $text] [dict get $window t1]
+} -result {1 1.117}
+
+set clear_setup [char::arc_setup [dict replace $clocked_setup registers $registers] UP clearing_edge]
+
+# The clearing clock waits two settle times: REF rises at 0.1 ns and, with
+# its side level low, falls 1 ns after its ramp, at 1.117 ns.
+test clocked-deck-3 {before the clock that clears it rises, the register's own clock sets it and falls where its level is low} -body {
+    lassign [char::clocked_deck $clear_setup FB {REF 0} 0.01 {0.001}] text window
+    list [regexp -line {^VSIDE_REF REF 0 PWL\(0 0 0.1n 0 0.116667n 1.2 1.11667n 1.2 1.13333n 0\)$} $text] \
+        [regexp -line {^VIN FB 0 PWL\(0 0 2.134n 0 } $text] [regexp {WHEN v\(UP\)=0.6 FALL=1} $text] [dict get $window t1]
+} -result {1 1 1 2.134}
+
+# With 0.3 pF the set output is given the hold of that load, 16.7 ps, 1.5 ns
+# and 5 ns/pF x 0.3 pF, so the clearing clock rises at 3.117 ns.
+test clocked-deck-5 {the output set before a clearing clock has the hold of the greatest load} -body {
+    lindex [char::clocked_deck $clear_setup FB {REF 1} 0.01 {0.001 0.3}] 1 1
+} -result 3.117
+
+test clocked-deck-4 {a clearing arc whose output no register drives fails} -body {
+    char::clocked_deck [char::arc_setup $clear_setup DN clearing_edge] FB {REF 0} 0.01 {0.001}
+} -returnCodes error -result {char: no register of vultar_pfd_1 drives DN from a clock among the side inputs {REF 0}}
+
+test clocked-start-1 {a start level is 0, vdd or a function of the inputs} -body {
+    char::start_lines {SU 0 SBU vdd MU !REF MBU REF} {REF 1 FB 0} 1.2
+} -result {.ic v(xdut.su)=0
+.ic v(xdut.sbu)=1.2
+.ic v(xdut.mu)=0
+.ic v(xdut.mbu)=1.2
+}
+
+# POINTS OF A CLOCKED BATCH
+set clocked_window {t1 2.0 t2 6.0 ramp 0.0125 hold 4.0 short_hold 1.0}
+
+proc clocked_line {load args} {
+    set values [dict create load [expr {$load * 1e-12}] \
+        start 0.0 start_early 0.0 first 1.2 first_early 1.2 second 1.2 second_early 1.2 \
+        mid1 2.10625E-09 low1 2.09E-09 high1 2.13E-09 \
+        charge1 1.5E-13 ivdd1 0.0012 ivss1 0.0003 input1 6.0E-15 \
+        charge2 7.0E-15 ivdd2 0.00026 ivss2 0.00008 input2 -5.4E-15]
+    foreach {field value} $args {
+        dict set values $field $value
+    }
+    set pairs {}
+    dict for {field value} $values {
+        lappend pairs $field=$value
+    }
+    return "point [join $pairs]"
+}
+
+test clocked-points-1 {the delay runs from the clock's middle to the output's, the slew from 20% to 80%} -body {
+    set point [lindex [char::clocked_points [clocked_line 0.01] $clocked_setup {0.01} $clocked_window] 0]
+    set rise [dict get $point edge1]
+    set fall [dict get $point edge2]
+    list [near [dict get $rise delay] 0.1 1e-9] [near [dict get $rise slew] 0.04 1e-9] \
+        [near [dict get $rise charge] 150.0 1e-9] [near [dict get $rise supply_energy] 0.18 1e-9] \
+        [near [dict get $fall input] -5.4 1e-9] [dict get $rise window] [dict get $fall window] \
+        [dict get $rise rising] [dict get $fall rising]
+} -result {ok ok ok ok ok 4.0 1.0 1 0}
+
+test clocked-points-2 {an output already high before the clock rose fails} -body {
+    char::clocked_points [clocked_line 0.01 start 0.7 start_early 0.7] $clocked_setup {0.01} $clocked_window
+} -returnCodes error -result {char: vultar_pfd_1 UP was already high before its clock rose at typ_1p20V_25C with 0.01 pF}
+
+test clocked-points-3 {an output that drifts just past 0.5% of VDD fails} -body {
+    char::clocked_points [clocked_line 0.01 first_early 1.1939] $clocked_setup {0.01} $clocked_window
+} -returnCodes error -match glob -result {char: vultar_pfd_1 UP did not settle at typ_1p20V_25C with 0.01 pF*}
+
+test clocked-points-4 {fewer points than loads fail} -body {
+    char::clocked_points [clocked_line 0.01] $clocked_setup {0.01 0.02} $clocked_window
+} -returnCodes error -result {char: 1 results for 2 loads in a clocked batch of vultar_pfd_1 at typ_1p20V_25C}
+
+test clocked-points-5 {a point without the output's rise fails} -body {
+    char::clocked_points [regsub { mid1=\S+} [clocked_line 0.01] {}] $clocked_setup {0.01} $clocked_window
+} -returnCodes error -match glob -result {spice: the line 'point *' has no mid1}
+
+test clocked-points-6 {a clearing arc reads the output's fall, and an output not set before it fails} -body {
+    set clear_setup [char::arc_setup [dict replace $clocked_setup registers $registers] UP clearing_edge]
+    set line [clocked_line 0.01 start 1.2 start_early 1.2 first 0.0 first_early 0.0 second 0.0 second_early 0.0 \
+        low1 2.13E-09 high1 2.09E-09]
+    set point [lindex [char::clocked_points $line $clear_setup {0.01} $clocked_window] 0]
+    list [dict get $point edge1 rising] [near [dict get $point edge1 slew] 0.04 1e-9] \
+        [catch {char::clocked_points [clocked_line 0.01 first 0.0 first_early 0.0 second 0.0 second_early 0.0] \
+            $clear_setup {0.01} $clocked_window} message] $message
+} -result {0 ok 1 {char: vultar_pfd_1 UP was not set before the clock that clears it rose at typ_1p20V_25C with 0.01 pF}}
+
+# TABLES OF A CLOCKED ARC
+proc clocked_point {load delay energy clock_energy} {
+    return [dict create load $load \
+        edge1 [dict create rising 1 delay $delay slew [expr {2.0 * $delay}] charge 100.0 supply_energy $energy \
+            ivdd 1.0 ivss 0.5 input 6.0 window 4.0 collector {}] \
+        edge2 [dict create rising 0 charge 5.0 supply_energy $clock_energy ivdd 0.2 ivss 0.1 input -6.0 \
+            window 1.0 collector {}]]
+}
+
+set pfd_leakage {!REF&!FB 1000.0 !REF&FB 1100.0 REF&!FB 1100.0 REF&FB 1200.0}
+set pfd_swing {vdd 1.2 swing {UP {0.0 1.2 0} DN {0.0 1.2 0}}}
+
+test clocked-tables-1 {each entry is the slower side state, in either order} -body {
+    set slow [list [list [clocked_point 0.01 0.12 0.3 0.02] [clocked_point 0.3 0.40 0.8 0.02]]]
+    set fast [list [list [clocked_point 0.01 0.10 0.2 0.03] [clocked_point 0.3 0.41 0.7 0.01]]]
+    set found {}
+    foreach sides [list [dict create 0 $slow 1 $fast] [dict create 0 $fast 1 $slow]] {
+        set tables [dict get [char::clocked_tables {UP REF rising_edge {{FB 0} {FB 1}} {}} $sides $pfd_swing {REF FB} \
+            $pfd_leakage {0.01} {0.01 0.3}] tables]
+        lappend found [dict get $tables cell_rise]
+    }
+    set found
+} -result {{{0.12 0.41}} {{0.12 0.41}}}
+
+# Rise: 0.3 pJ less 1000 pW x 4 ns and 0.01 pF x 1.2 V x 1.2 V. Clock fall:
+# 0.02 pJ less 1000 pW x 1 ns, at the least load only.
+test clocked-tables-2 {the rise's energy loses leakage and the load's charge, the clock's fall only leakage} -body {
+    set sides [dict create 0 [list [list [clocked_point 0.01 0.1 0.3 0.02] [clocked_point 0.3 0.4 0.9 0.05]]]]
+    set tables [dict get [char::clocked_tables {UP REF rising_edge {{FB 0}} {}} $sides $pfd_swing {REF FB} \
+        $pfd_leakage {0.01} {0.01 0.3}] tables]
+    list [near [lindex [dict get $tables rise_power] 0 0] [expr {0.3 - 4e-6 - 0.0144}] 1e-12] \
+        [near [lindex [dict get $tables clock_fall_power] 0] [expr {0.02 - 1e-6}] 1e-12] \
+        [llength [dict get $tables clock_fall_power]] [dict exists $tables cell_fall]
+} -result {ok ok 1 0}
+
+# SLOWEST SIDE STATE
+set dco_arcs [char::arcs {A D0 D1} Y !A]
+
+test slowest-1 {the side state that agrees with the slowest levels is kept alone} -body {
+    lindex [char::slowest_sides $dco_arcs {D0 1 D1 1}] 0 3
+} -result {{D0 1 D1 1}}
+
+test slowest-2 {levels that no side state has fail} -body {
+    char::slowest_sides $dco_arcs {D0 2}
+} -returnCodes error -result {char: 0 side states of A to Y agree with the slowest state {D0 2}, not one}
+
+test slowest-3 {levels that leave two side states fail} -body {
+    char::slowest_sides $dco_arcs {D0 1}
+} -returnCodes error -result {char: 2 side states of A to Y agree with the slowest state {D0 1}, not one}
+
+test clocked-tables-3 {a clearing arc fills the fall tables, and its energy keeps the load's charge} -body {
+    set point [clocked_point 0.01 0.3 0.3 0.02]
+    dict set point edge1 rising 0
+    set sides [dict create 0 [list [list $point]]]
+    set tables [dict get [char::clocked_tables {UP FB clearing_edge {{REF 0}} {}} $sides $pfd_swing {REF FB} \
+        $pfd_leakage {0.01} {0.01}] tables]
+    list [dict get $tables cell_fall] [dict exists $tables cell_rise] \
+        [near [lindex [dict get $tables fall_power] 0 0] [expr {0.3 - 4e-6}] 1e-12]
+} -result {0.3 0 ok}
+
+# LEAKAGE OF A CLOCKED CELL
+test clocked-leakage-1 {a reading that moved just inside 2% over its last third holds, one just past fails} -body {
+    set setup [dict create cell vultar_pfd_1 corner typ_1p20V_25C inputs {REF FB} vdd 1.2]
+    list [near [char::clocked_leakage "leak idd=1.0E-09 idd_early=1.019E-09" $setup {1 0}] 1200.0 1e-6] \
+        [catch {char::clocked_leakage "leak idd=1.0E-09 idd_early=1.021E-09" $setup {1 0}} message] $message
+} -result {ok 1 {char: the leakage of vultar_pfd_1 at REF&!FB, typ_1p20V_25C moved from 1.021E-09 A to 1.0E-09 A, so the state did not hold}}
+
+test clocked-leakage-2 {a run without its reading fails, and a garbled one too} -body {
+    set setup [dict create cell vultar_pfd_1 corner typ_1p20V_25C inputs {REF FB} vdd 1.2]
+    list [catch {char::clocked_leakage "Circuit: leakage" $setup {0 0}} message] $message \
+        [catch {char::clocked_leakage "leak idd=1.0E-0.9 idd_early=1E-9" $setup {0 0}} message] \
+        [string match {spice: unreadable figure*} $message]
+} -result {1 {char: the leakage run of vultar_pfd_1 at !REF&!FB, typ_1p20V_25C printed no current} 1 1}
+
+# PINS THAT SWITCH NO OUTPUT
+set still_setup [dict create cell vultar_dcodly_1 corner typ_1p20V_25C inputs {A D0} outputs Y vdd 1.2]
+set still_leakage {!A&!D0 100.0 !A&D0 110.0 A&!D0 200.0 A&D0 210.0}
+
+test still-1 {capacitance is the charge over VDD, rise and fall averaged over the states} -body {
+    set log "still state=0 input1=2.4E-15 charge1=1.2E-14 input2=-1.2E-15 charge2=0\n"
+    append log "still state=1 input1=3.6E-15 charge1=0 input2=-2.4E-15 charge2=0\n"
+    lassign [char::still_figures $log $still_setup D0 {{A} {{0} {1}} 4.0} $still_leakage] capacitance energies
+    list [near [dict get $capacitance rise] 0.0025 1e-12] [near [dict get $capacitance fall] 0.0015 1e-12] \
+        [near [dict get $capacitance least] 0.001 1e-12] [near [dict get $capacitance greatest] 0.003 1e-12] \
+        [near [lindex [dict get $energies !A] 0] [expr {0.0144 - 100.0 * 2e-9}] 1e-12] [dict keys $energies]
+} -result {ok ok ok ok ok {!A A}}
+
+test still-2 {a state missing from the log fails} -body {
+    char::still_figures "still state=0 input1=2.4E-15 charge1=0 input2=-1.2E-15 charge2=0\n" $still_setup D0 \
+        {{A} {{0} {1}} 4.0} $still_leakage
+} -returnCodes error -result {char: 1 results for 2 states of the inputs beside D0 of vultar_dcodly_1 at typ_1p20V_25C}
+
+test still-3 {a garbled charge fails} -body {
+    char::still_figures "still state=0 input1=2.4E-15 charge1=x input2=-1.2E-15 charge2=0\n" $still_setup D0 \
+        {{A} {{0}} 4.0} $still_leakage
+} -returnCodes error -match glob -result {spice: unreadable figure 'charge1=x'*}
+
+# LIBERTY OF A CLOCKED CELL
+proc clocked_result {} {
+    set rise {{0.1 0.4} {0.12 0.42}}
+    set tables [dict create cell_rise $rise rise_transition $rise rise_power $rise clock_fall_power {0.01 0.012} \
+        ipeak_vdd_rise $rise ipeak_vss_rise $rise charge_vdd_rise $rise ic_rise $rise]
+    set arcs {}
+    foreach {output clock} {UP REF DN FB} {
+        lappend arcs [dict create output $output related $clock sense rising_edge when "" tables $tables supply {}]
+    }
+    set capacitance [dict create REF {rise 0.005 fall 0.005 capacitance 0.005} FB {rise 0.005 fall 0.005 capacitance 0.005}]
+    set corner [dict create vdd 1.2 temp 25 leakage $::pfd_leakage swing {} arcs $arcs capacitance $capacitance pin_power {}]
+    return [dict create cell vultar_pfd_1 inputs {REF FB} outputs {UP DN} functions {UP IQU DN IQD} \
+        registers $::registers internal {RST {IQU & IQD}} max_capacitance 0.3 transitions {0.01 0.1} loads {0.001 0.3} \
+        corners [dict create typ_1p20V_25C $corner]]
+}
+
+test clocked-liberty-1 {each register is an ff cleared by the internal pin RST, and each clock is marked} -body {
+    set text [liberty::cell_text [clocked_result] typ_1p20V_25C 100.0]
+    list [regexp {ff \(IQU, IQUN\) \{\s+clocked_on : "REF";\s+next_state : "1";\s+clear : "RST";} $text] \
+        [regexp {pin \(RST\) \{\s+direction : "internal";\s+function : "IQU & IQD";} $text] \
+        [regexp {pin \(REF\) \{\s+direction : "input";\s+clock : true;} $text] \
+        [regexp -all {timing_type : rising_edge;} $text] [regexp -all {cell_fall} $text] \
+        [regexp -all {fall_power \(clock_energy_2\)} $text] [regexp -all {vultar_ipeak_vdd_fall_ma} $text]
+} -result {1 1 1 2 0 2 0}
+
+test clocked-liberty-2 {a code input's own energy is written per state of the other inputs} -body {
+    set result [clocked_result]
+    dict set result corners typ_1p20V_25C pin_power REF {!FB {0.002 0.001} FB {0.003 0.0015}}
+    set text [liberty::cell_text $result typ_1p20V_25C 100.0]
+    list [regexp {internal_power \(\) \{\s+when : "FB";\s+rise_power \(scalar\) \{\s+values \("0.003"\);} $text] \
+        [regexp {fall_power \(scalar\) \{\s+values \("0.001"\);} $text]
+} -result {1 1}
+
+test clocked-liberty-3 {a clock power row of the wrong length fails} -body {
+    set result [clocked_result]
+    set arcs [dict get $result corners typ_1p20V_25C arcs]
+    lset arcs 0 [dict replace [lindex $arcs 0] tables [dict replace [dict get [lindex $arcs 0] tables] clock_fall_power {0.01}]]
+    dict set result corners typ_1p20V_25C arcs $arcs
+    liberty::cell_text $result typ_1p20V_25C 100.0
+} -returnCodes error -result {liberty: fall_power has 1 values for 2 transitions}
+
+test clocked-liberty-4 {a clock that clears an output is a rising_edge arc with fall tables alone} -body {
+    set result [clocked_result]
+    set arcs [dict get $result corners typ_1p20V_25C arcs]
+    set fall {{0.3 0.5} {0.32 0.52}}
+    lappend arcs [dict create output UP related FB sense clearing_edge when "" supply {} tables [dict create \
+        cell_fall $fall fall_transition $fall fall_power $fall clock_fall_power {0.01 0.012} ipeak_vdd_fall $fall \
+        ipeak_vss_fall $fall charge_vdd_fall $fall ic_fall $fall]]
+    dict set result corners typ_1p20V_25C arcs $arcs
+    set text [liberty::cell_text $result typ_1p20V_25C 100.0]
+    list [regexp {related_pin : "FB";\s+timing_sense : non_unate;\s+timing_type : rising_edge;\s+cell_fall} $text] \
+        [regexp -all {cell_fall} $text] [regexp -all {vultar_ipeak_vdd_fall_ma} $text] \
+        [regexp -all {fall_power \(clock_energy_2\)} $text]
+} -result {1 1 1 2}
+
+test clocked-read-1 {a rising_edge group without cell_fall reads, a combinational one does not} -body {
+    set outputs [liberty::read [case clocked_pfd.lib] vultar_pfd_1]
+    set arc [lindex [dict get $outputs UP arcs] 0]
+    list [dict get $arc timing_type] [dict exists $arc cell_fall] \
+        [catch {liberty::read [case clocked_no_fall.lib] vultar_pfd_1} message] \
+        [string match {*the timing group from REF to vultar_pfd_1/UP has no cell_fall} $message]
+} -result {rising_edge 0 1 1}
+
+test clocked-verilog-1 {each register is an always block cleared by RST, with a posedge specify path} -body {
+    set text [liberty::verilog_text vultar_pfd_1 $pfd [case clocked_pfd.lib]]
+    list [regexp {reg IQU = 1'b0;} $text] [regexp {wire RST = IQU & IQD;} $text] \
+        [regexp {always @\(posedge REF or posedge RST\)\s+if \(RST\) IQU <= 1'b0;\s+else IQU <= 1'b1;} $text] \
+        [regexp {\(posedge REF => \(UP \+: 1'b1\)\) = \(0.5\);} $text] [regexp {assign DN = IQD;} $text]
+} -result {1 1 1 1 1}
+
+cleanupTests
