@@ -13,20 +13,35 @@ namespace eval supply {
 
     # Q1's peak and the charge converge only to first order in the time step and
     # read high. At typ, 1 ps reads them 0.5% and 3% above 0.5 ps, and 2 ps
-    # doubles both errors.
+    # doubles both errors. A cell without npn13G2 runs at a largest step of
+    # 5 ps, which moved every figure of vultar_pfd_1 by under 0.1% against 1 ps
+    # (typical corner).
     variable step 0.001                 ;# ns
+    variable mos_step 0.005             ;# ns
+    variable hold_rate 8.0              ;# ns per pF of load, the least
 }
 
 source [file join $supply::root char liberty_read.tcl]
 source [file join $supply::root char char.tcl]
+source [file join $supply::root char cells.tcl]
 
 proc supply::fail {message} {
     error $message
 }
 
-# Each edge is held this long after its ramp. The MOS tail at a large load is slow.
-proc supply::hold {load} {
-    return [expr {2.0 + 8.0 * $load}]
+# Each edge is held this long after its ramp. The MOS tail at a large load
+# is slow, and slower in a cell that the characteriser gives a longer hold.
+proc supply::hold {load {rate 8.0}} {
+    return [expr {2.0 + $rate * $load}]
+}
+
+proc supply::rate {cell} {
+    variable hold_rate
+    set rate $hold_rate
+    if {[dict exists $cells::library $cell hold_per_pf]} {
+        set rate [expr {max($rate, [dict get $cells::library $cell hold_per_pf])}]
+    }
+    return $rate
 }
 
 # NETLISTS
@@ -48,16 +63,23 @@ proc supply::bipolar_name {instance} {
     return $name
 }
 
-# Bench nodes of a cell's ports, by pin name
-proc supply::connections {cell ports input output} {
+# Bench nodes of a cell's ports: the driven input is a, the loaded output y,
+# other inputs are tied to nodes of their own name and other outputs left on
+# nodes of theirs
+proc supply::connections {cell ports input output {others {}}} {
     set nodes {}
     foreach port $ports {
-        switch -nocase -- $port \
-            $input {lappend nodes a} \
-            $output {lappend nodes y} \
-            VDD {lappend nodes vdd} \
-            VSS {lappend nodes vss} \
-            default {fail "port $port of $cell is neither $input, $output, VDD nor VSS"}
+        if {[string equal -nocase $port $input]} {
+            lappend nodes a
+        } elseif {[string equal -nocase $port $output]} {
+            lappend nodes y
+        } elseif {[string toupper $port] in {VDD VSS}} {
+            lappend nodes [string tolower $port]
+        } elseif {[lsearch -exact -nocase $others $port] >= 0} {
+            lappend nodes pin_[string tolower $port]
+        } else {
+            fail "port $port of $cell is neither $input, $output, VDD nor VSS"
+        }
     }
     foreach node {a y vdd vss} pin [list $input $output VDD VSS] {
         if {$node ni $nodes} {
@@ -71,9 +93,9 @@ proc supply::connections {cell ports input output} {
 # One rising and one falling input edge at each transition, in the order of the
 # grid. A ramp from 0 to VDD takes T / 0.6, so 20% to 80% takes T.
 
-proc supply::schedule {transitions load} {
+proc supply::schedule {transitions load {rate 8.0}} {
     variable start
-    set hold [hold $load]
+    set hold [hold $load $rate]
     set time $start
     set edges {}
     foreach transition $transitions {
@@ -106,13 +128,14 @@ proc supply::pwl {edges vdd} {
 }
 
 # DECKS
-# A deck holds the cell as XDUT with its load, fed through `lead` ohm from
-# VSUPPLY and VGROUND, or straight from them at 0 ohm. Each edge prints one record:
-# edge index=N ivdd= ivss= droop= vss_high= y_end= charge= [q1= ...]
+# A deck holds the cell as XDUT with a load on each output node, fed through
+# `lead` ohm from VSUPPLY and VGROUND, or straight from them at 0 ohm.
+# Sources give each driven or tied input node its waveform. Each window prints
+# one record:
+# edge index=N ivdd= ivss= droop= vss_high= charge= end_NODE= ... [q1= ...]
 # and one record for each probed npn13g2: probe_q1 points= steps=
 
-proc supply::deck {title includes cell nodes load lead edges vdd bipolars} {
-    variable step
+proc supply::deck {title includes cell nodes loads lead windows vdd bipolars sources {step 0.001}} {
     set text "* $title\n"
     foreach path $includes {
         append text ".include [file normalize $path]\n"
@@ -125,15 +148,20 @@ proc supply::deck {title includes cell nodes load lead edges vdd bipolars} {
         append text "VSUPPLY vdd 0 $vdd\nVGROUND vss 0 0\n"
     }
 
-    append text "\n* INPUT AND CELL\n"
-    append text "VIN a 0 [pwl $edges $vdd]\n"
+    append text "\n* INPUTS AND CELL\n"
+    dict for {node wave} $sources {
+        append text "V[string toupper $node] $node 0 $wave\n"
+    }
     append text "XDUT $nodes $cell\n"
-    append text "CLOAD y 0 [format %.6gp $load]\n"
-    set saved {v(vdd) v(vss) v(y) i(vsupply) i(vground)}
+    set saved {v(vdd) v(vss) i(vsupply) i(vground)}
+    dict for {node load} $loads {
+        append text "CLOAD_$node $node 0 [format %.6gp $load]\n"
+        lappend saved v($node)
+    }
     foreach {instance nx} $bipolars {
         lappend saved @q.xdut.$instance.qnpn13g2\[ic\]
     }
-    set stop [dict get [lindex $edges end] end]
+    set stop [dict get [lindex $windows end] end]
     append text "\n.save [join $saved { }]\n"
     append text ".tran [ns $step] [ns $stop] 0 [ns $step]\n"
 
@@ -148,28 +176,40 @@ proc supply::deck {title includes cell nodes load lead edges vdd bipolars} {
         append text "echo \"probe_$name points=\$&points_$name steps=\$&steps\"\n"
     }
     set index 0
-    foreach edge $edges {
+    foreach window $windows {
         incr index
-        set window "from=[ns [dict get $edge begin]] to=[ns [dict get $edge end]]"
-        set last [ns [expr {[dict get $edge end] - 0.01}]]
+        set span "from=[ns [dict get $window begin]] to=[ns [dict get $window end]]"
+        set last [ns [expr {[dict get $window end] - 0.01}]]
         append text "\n* EDGE $index\n"
-        append text "meas tran ivdd_$index max vdd_current $window\n"
-        append text "meas tran ivss_$index max vss_current $window\n"
-        append text "meas tran droop_$index max droop_voltage $window\n"
-        append text "meas tran vss_high_$index max v(vss) $window\n"
-        append text "meas tran y_end_$index find v(y) at=$last\n"
-        append text "meas tran charge_$index integ vdd_current $window\n"
+        append text "meas tran ivdd_$index max vdd_current $span\n"
+        append text "meas tran ivss_$index max vss_current $span\n"
+        append text "meas tran droop_$index max droop_voltage $span\n"
+        append text "meas tran vss_high_$index max v(vss) $span\n"
+        append text "meas tran charge_$index integ vdd_current $span\n"
         set record "edge index=$index ivdd=\$&ivdd_$index ivss=\$&ivss_$index droop=\$&droop_$index\
-            vss_high=\$&vss_high_$index y_end=\$&y_end_$index charge=\$&charge_$index"
+            vss_high=\$&vss_high_$index charge=\$&charge_$index"
+        foreach node [dict keys $loads] {
+            append text "meas tran end_${node}_$index find v($node) at=$last\n"
+            append record " end_$node=\$&end_${node}_$index"
+        }
         foreach {instance nx} $bipolars {
             set name [bipolar_name $instance]
-            append text "meas tran ${name}_$index max @q.xdut.$instance.qnpn13g2\[ic\] $window\n"
+            append text "meas tran ${name}_$index max @q.xdut.$instance.qnpn13g2\[ic\] $span\n"
             append record " $name=\$&${name}_$index"
         }
         append text "echo \"$record\"\n"
     }
     append text ".endc\n.end\n"
     return $text
+}
+
+# Sources of a one-input run: the edges on a, other inputs tied
+proc supply::sources {edges vdd ties} {
+    set sources [dict create a [pwl $edges $vdd]]
+    dict for {pin level} $ties {
+        dict set sources pin_[string tolower $pin] [expr {$level * $vdd}]
+    }
+    return $sources
 }
 
 proc supply::prepare {folder text} {
@@ -185,13 +225,13 @@ proc supply::prepare {folder text} {
 # Records of one run in the order of the edges, each with its output edge
 proc supply::edge_records {log cell edges vdd needed} {
     variable settled
-    set records [spice::records $log edge [concat index $needed]]
+    set records [spice::records $log edge [concat index end_y $needed]]
     if {[llength $records] != [llength $edges]} {
         fail "the run of $cell printed [llength $records] edges, not [llength $edges]"
     }
     set result {}
     foreach record $records edge $edges {
-        set level [dict get $record y_end]
+        set level [dict get $record end_y]
         if {$level > (1 - $settled) * $vdd} {
             dict set record output rise
         } elseif {$level < $settled * $vdd} {
@@ -279,19 +319,34 @@ proc supply::environment {} {
     return $vdd
 }
 
-# The one arc of the cell: input pin, output pin, transitions and max_capacitance
-proc supply::arc {path cell} {
+# Arcs of the cell as {input output transitions max_capacitance timing_type
+# rises}, where rises tells whether the arc has a cell_rise table
+proc supply::arcs {path cell} {
     set outputs [liberty::read $path $cell]
     set arcs {}
     dict for {pin data} $outputs {
         foreach arc [dict get $data arcs] {
-            lappend arcs [list [dict get $arc related_pin] $pin [dict get $arc index_1] [dict get $data max_capacitance]]
+            lappend arcs [list [dict get $arc related_pin] $pin [dict get $arc index_1] [dict get $data max_capacitance] \
+                [dict get $arc timing_type] [dict exists $arc cell_rise]]
         }
     }
-    if {[llength $arcs] != 1} {
-        fail "$cell has [llength $arcs] cell_rise arcs in $path, and the supply bench drives exactly one"
+    return $arcs
+}
+
+# Each level of the inputs that the bench does not drive: all low, then all high
+proc supply::tie_states {others} {
+    if {[llength $others] == 0} {
+        return [list {}]
     }
-    return [lindex $arcs 0]
+    set states {}
+    foreach level {0 1} {
+        set state {}
+        foreach pin $others {
+            dict set state $pin $level
+        }
+        lappend states $state
+    }
+    return $states
 }
 
 # MAIN
@@ -320,60 +375,265 @@ proc supply::main {arguments} {
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "the given corner"}]
-    lassign [arc $path $cell] input output transitions load
+    set arcs [arcs $path $cell]
+    lassign [subckt $netlist $cell] ports bipolars
+    set types [lsort -unique [lmap arc $arcs {lindex $arc 4}]]
+    if {$types eq "rising_edge"} {
+        return [clocked_figures $cell $ports $netlist $header $folder $vdd $corner $arcs]
+    }
+    if {[llength $arcs] != 1} {
+        fail "$cell has [llength $arcs] cell_rise arcs in $path, and the supply bench drives exactly one"
+    }
+    lassign [lindex $arcs 0] input output transitions load
 
     # CELL AND KIT CELLS
-    # Each run: folder, cell, netlist, nodes, load, lead, bipolars to probe
-    lassign [subckt $netlist $cell] ports bipolars
-    set nodes [connections $cell $ports $input $output]
-    set runs [list \
-        [list $cell $cell $netlist $nodes $load $lead $bipolars] \
-        [list ${cell}_unloaded $cell $netlist $nodes $charge_load 0 {}]]
-    set kit_netlist [file join [spice::kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    foreach {kit_cell pins} $compared {
-        set kit_ports [lindex [subckt $kit_netlist $kit_cell] 0]
-        set kit_nodes [connections $kit_cell $kit_ports [dict get $pins input] [dict get $pins output]]
-        lappend runs [list $kit_cell $kit_cell $kit_netlist $kit_nodes $load $lead {}]
+    # Each run: folder, cell, netlist, nodes, load, lead, bipolars to probe, tied
+    # inputs. A cell with inputs that the arc does not name runs with them all
+    # low and all high.
+    set others {}
+    foreach port $ports {
+        if {[string toupper $port] ni [list [string toupper $input] [string toupper $output] VDD VSS]} {
+            lappend others $port
+        }
+    }
+    set nodes [connections $cell $ports $input $output $others]
+    set runs {}
+    set unloaded_runs {}
+    set index 0
+    foreach ties [tie_states $others] {
+        set suffix [expr {$index ? "_ties$index" : ""}]
+        lappend runs [list $cell$suffix $cell $netlist $nodes $load $lead $bipolars $ties]
+        lappend unloaded_runs [list ${cell}_unloaded$suffix $cell $netlist $nodes $charge_load 0 {} $ties]
+        incr index
+    }
+    set rate [rate $cell]
+    variable step
+    variable mos_step
+    set run_step [expr {[llength $bipolars] ? $step : $mos_step}]
+    set kit_runs {}
+    if {[llength $bipolars]} {
+        set kit_netlist [file join [spice::kit] libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+        foreach {kit_cell pins} $compared {
+            set kit_ports [lindex [subckt $kit_netlist $kit_cell] 0]
+            set kit_nodes [connections $kit_cell $kit_ports [dict get $pins input] [dict get $pins output]]
+            lappend kit_runs [list $kit_cell $kit_cell $kit_netlist $kit_nodes $load $lead {} {}]
+        }
     }
 
     # RUNS
     set folders {}
     set schedules {}
-    foreach run $runs {
-        lassign $run name run_cell include run_nodes run_load run_lead run_bipolars
-        set edges [schedule $transitions $run_load]
+    foreach run [concat $runs $unloaded_runs $kit_runs] {
+        lassign $run name run_cell include run_nodes run_load run_lead run_bipolars ties
+        set edges [schedule $transitions $run_load $rate]
         set title "supply bench, $run_cell at [format %.6g $run_load] pF, leads of $run_lead ohm, $corner"
-        set text [deck $title [list $header $include] $run_cell $run_nodes $run_load $run_lead $edges $vdd $run_bipolars]
-        lappend folders [prepare [file join $folder supply_$name] $text]
-        lappend schedules $edges
+        set text [deck $title [list $header $include] $run_cell $run_nodes [dict create y $run_load] $run_lead $edges \
+            $vdd $run_bipolars [sources $edges $vdd $ties] $run_step]
+        dict set folders $name [prepare [file join $folder supply_$name] $text]
+        dict set schedules $name $edges
     }
-    set logs [spice::run_all $folders 1]
+    set logs [spice::run_all [dict values $folders] 1]
 
     # FIGURES
-    set needed {ivdd ivss droop vss_high y_end charge}
+    set needed {ivdd ivss droop vss_high charge}
     set names [lmap {instance nx} $bipolars {bipolar_name $instance}]
-    set log [dict get $logs [lindex $folders 0]]
-    foreach {instance nx} $bipolars {
-        set name [bipolar_name $instance]
-        set probe [lindex [spice::records $log probe_$name {points steps}] 0]
-        if {$probe eq "" || [dict get $probe points] != [dict get $probe steps]} {
-            fail "the run of $cell has no collector current of $instance (@q.xdut.$instance.qnpn13g2\[ic\])"
+    set records {}
+    foreach run $runs {
+        set name [lindex $run 0]
+        set log [dict get $logs [dict get $folders $name]]
+        foreach {instance nx} $bipolars {
+            set probe_name [bipolar_name $instance]
+            set probe [lindex [spice::records $log probe_$probe_name {points steps}] 0]
+            if {$probe eq "" || [dict get $probe points] != [dict get $probe steps]} {
+                fail "the run of $cell has no collector current of $instance (@q.xdut.$instance.qnpn13g2\[ic\])"
+            }
         }
+        lappend records {*}[edge_records $log $cell [dict get $schedules $name] $vdd [concat $needed $names]]
     }
-    set records [edge_records $log $cell [lindex $schedules 0] $vdd [concat $needed $names]]
     set figures [lead_figures $records]
     foreach name $names {
         lappend figures ${name}_ic_ma [expr {1e3 * [largest $records $name]}]
     }
     lappend figures worst_transition_ns [worst_transition $records]
-    set unloaded [edge_records [dict get $logs [lindex $folders 1]] $cell [lindex $schedules 1] $vdd $needed]
+    set unloaded {}
+    foreach run $unloaded_runs {
+        set name [lindex $run 0]
+        lappend unloaded {*}[edge_records [dict get $logs [dict get $folders $name]] $cell [dict get $schedules $name] $vdd $needed]
+    }
     lappend figures charge_rise_fc [charge $unloaded rise] charge_fall_fc [charge $unloaded fall]
-    foreach {kit_cell pins} $compared kit_folder [lrange $folders 2 end] kit_edges [lrange $schedules 2 end] {
-        set kit_records [edge_records [dict get $logs $kit_folder] $kit_cell $kit_edges $vdd $needed]
+    foreach run $kit_runs {
+        lassign $run kit_cell
+        set kit_records [edge_records [dict get $logs [dict get $folders $kit_cell]] $kit_cell \
+            [dict get $schedules $kit_cell] $vdd $needed]
         foreach {name value} [lead_figures $kit_records] {
-            lappend figures [dict get $pins prefix]_$name $value
+            lappend figures [dict get $compared $kit_cell prefix]_$name $value
         }
     }
+    return $figures
+}
+
+# CLOCKED CELLS
+# Cells whose registers are set by their clocks and all cleared once all are
+# set (vultar_pfd_1). Each clock's arc with a rise table names the output it
+# sets. At each transition of the grid the clocks rise in both
+# orders, so that each output rises alone and both fall together, and every
+# edge of every clock is a window of its own.
+
+proc supply::clocked_order {clocks} {
+    lassign $clocks first second
+    return [list $first rise $second rise $first fall $second fall \
+        $second rise $first rise $second fall $first fall]
+}
+
+# The registers after each window, as a list of {clock set} dicts
+proc supply::clocked_states {clocks windows} {
+    set state [dict create]
+    foreach clock $clocks {
+        dict set state $clock 0
+    }
+    set states {}
+    foreach window $windows {
+        if {[dict get $window edge] eq "rise"} {
+            dict set state [dict get $window pin] 1
+        }
+        if {[lsearch -exact [dict values $state] 0] < 0} {
+            dict for {clock level} $state {
+                dict set state $clock 0
+            }
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+proc supply::clocked_schedule {clocks transitions load {rate 8.0}} {
+    variable start
+    set hold [hold $load $rate]
+    set time $start
+    set windows {}
+    foreach transition $transitions {
+        set ramp [expr {$transition / 0.6}]
+        foreach {pin edge} [clocked_order $clocks] {
+            set end [expr {$time + $ramp + $hold}]
+            lappend windows [dict create pin $pin transition $transition edge $edge begin $time ramp $ramp end $end]
+            set time $end
+        }
+    }
+    return $windows
+}
+
+proc supply::clocked_wave {pin windows vdd} {
+    set points [list 0 0]
+    foreach window $windows {
+        if {[dict get $window pin] ne $pin} {
+            continue
+        }
+        set begin [dict get $window begin]
+        set top [expr {$begin + [dict get $window ramp]}]
+        set from [expr {[dict get $window edge] eq "rise" ? 0 : $vdd}]
+        lappend points [ns $begin] $from [ns $top] [expr {$vdd - $from}]
+    }
+    return "PWL([join $points { }])"
+}
+
+# Records of a clocked run, each output checked against the register's state
+proc supply::clocked_records {log cell windows states outputs vdd} {
+    variable settled
+    set needed {ivdd ivss droop vss_high charge}
+    dict for {clock output} $outputs {
+        lappend needed end_out_[string tolower $output]
+    }
+    set records [spice::records $log edge [concat index $needed]]
+    if {[llength $records] != [llength $windows]} {
+        fail "the run of $cell printed [llength $records] edges, not [llength $windows]"
+    }
+    set result {}
+    set before [dict map {clock output} $outputs {set output 0}]
+    foreach record $records window $windows state $states {
+        set rose 0
+        set fell 0
+        dict for {clock output} $outputs {
+            set level [dict get $record end_out_[string tolower $output]]
+            set expected [dict get $state $clock]
+            if {abs($level - $expected * $vdd) > $settled * $vdd} {
+                fail "$output of $cell stood at [format %.3f $level] V at the end of [dict get $window pin]'s\
+                    [dict get $window edge] at [dict get $window transition] ns, where $expected was due"
+            }
+            if {$expected && ![dict get $before $clock]} {
+                set rose 1
+            }
+            if {!$expected && [dict get $before $clock]} {
+                set fell 1
+            }
+        }
+        set before $state
+        dict set record output [expr {$rose ? "rise" : ($fell ? "fall" : "none")}]
+        lappend result [dict merge $window $record]
+    }
+    return $result
+}
+
+proc supply::clocked_figures {cell ports netlist header folder vdd corner arcs} {
+    variable lead
+    variable charge_load
+    set outputs {}
+    set load 0.0
+    foreach arc $arcs {
+        lassign $arc clock output transitions arc_load type rises
+        if {!$rises} {
+            continue
+        }
+        dict set outputs $clock $output
+        set load [expr {max($load, $arc_load)}]
+    }
+    set clocks [dict keys $outputs]
+    set nodes {}
+    foreach port $ports {
+        set pin [string toupper $port]
+        if {$pin in {VDD VSS}} {
+            lappend nodes [string tolower $pin]
+        } elseif {[lsearch -exact -nocase $clocks $port] >= 0} {
+            lappend nodes in_[string tolower $port]
+        } elseif {[lsearch -exact -nocase [dict values $outputs] $port] >= 0} {
+            lappend nodes out_[string tolower $port]
+        } else {
+            fail "port $port of $cell is neither a clock, an output nor a supply"
+        }
+    }
+
+    set runs [list $cell $load $lead ${cell}_unloaded $charge_load 0]
+    set folders {}
+    set schedules {}
+    variable mos_step
+    set rate [rate $cell]
+    foreach {name run_load run_lead} $runs {
+        set windows [clocked_schedule $clocks $transitions $run_load $rate]
+        set sources {}
+        foreach clock $clocks {
+            dict set sources in_[string tolower $clock] [clocked_wave $clock $windows $vdd]
+        }
+        set loads {}
+        dict for {clock output} $outputs {
+            dict set loads out_[string tolower $output] $run_load
+        }
+        set title "supply bench, $cell at [format %.6g $run_load] pF on each output, leads of $run_lead ohm, $corner"
+        set text [deck $title [list $header $netlist] $cell $nodes $loads $run_lead $windows $vdd {} $sources $mos_step]
+        dict set folders $name [prepare [file join $folder supply_$name] $text]
+        dict set schedules $name $windows
+    }
+    set logs [spice::run_all [dict values $folders] 1]
+
+    set results {}
+    foreach {name run_load run_lead} $runs {
+        set windows [dict get $schedules $name]
+        dict set results $name [clocked_records [dict get $logs [dict get $folders $name]] $cell $windows \
+            [clocked_states $clocks $windows] $outputs $vdd]
+    }
+    set records [dict get $results $cell]
+    set figures [lead_figures $records]
+    lappend figures worst_transition_ns [worst_transition $records]
+    set unloaded [dict get $results ${cell}_unloaded]
+    lappend figures charge_rise_fc [charge $unloaded rise] charge_fall_fc [charge $unloaded fall]
     return $figures
 }
 
@@ -401,12 +661,13 @@ proc supply::droop_check {cell netlist corner transition load hand_load folder {
     foreach {name resistance run_load} [list ideal 0 $hand_load leads $lead $load] {
         set edges [schedule [list $transition] $run_load]
         set title "supply hand check of $cell, $name, $run_load pF, $transition ns, $corner"
-        set text [deck $title [list $header $netlist] $cell $nodes $run_load $resistance $edges $vdd {}]
+        set text [deck $title [list $header $netlist] $cell $nodes [dict create y $run_load] $resistance $edges $vdd {} \
+            [sources $edges $vdd {}]]
         lappend folders [prepare [file join $folder $name] $text]
         lappend schedules $edges
     }
     set logs [spice::run_all $folders 1]
-    set needed {ivdd ivss droop vss_high y_end charge}
+    set needed {ivdd ivss droop vss_high charge}
     set ideal [edge_records [dict get $logs [lindex $folders 0]] $cell [lindex $schedules 0] $vdd $needed]
     set leads [edge_records [dict get $logs [lindex $folders 1]] $cell [lindex $schedules 1] $vdd $needed]
 

@@ -213,4 +213,330 @@ test runner-2 {a figure that is not a number fails the run} -body {
     set messages
 } -result {{bench runner_2: figure q2_ic_ma is unreadable: q2_ic_ma = nan} {bench runner_2: figure q2_ic_ma is unreadable: q2_ic_ma = 3.0.1} {bench runner_2: figure q2_ic_ma is unreadable: q2_ic_ma =}}
 
+# TIMING CELL STUBS
+# The stubs in tests/cases read every value from a .param, so each run gives
+# them all: the defaults below, with the test's own values merged over them.
+
+set tdc_stub {stub_cin 2f stub_cy 2f stub_rise_r 10k stub_fall_r 10k stub_iq_low 0 stub_iq_high 0}
+set dco_stub {stub_cin 1f stub_cy 2f stub_r 10k stub_step_r 2k stub_bump_code -1
+    stub_bump_rise_r 0 stub_bump_fall_r 0 stub_iq_unit 0 stub_iq_hot 0 stub_hot_state -1}
+set pfd_stub {stub_reset_r 200k stub_reset_c 3f stub_up_top 1 stub_dn_top 1
+    stub_up_rise_r 100 stub_up_fall_r 100 stub_dn_rise_r 100 stub_dn_fall_r 100
+    stub_iq_unit 0 stub_iq_hot 0 stub_hot_state -1}
+
+set tdc_quiescent_figures {iq_low_ua iq_high_ua iq_worst_ua}
+set tdc_edges_figures {rise_ps fall_ps mismatch_pct}
+set dco_codes {000 001 010 011 100 101 110 111}
+set dco_states {}
+foreach level {0 1} {
+    foreach code $dco_codes {
+        lappend dco_states a${level}_d$code
+    }
+}
+set dco_quiescent_figures [concat [lmap state $dco_states {string cat iq_ $state _ua}] iq_worst_ua]
+set dco_codes_figures [concat [lmap code $dco_codes {string cat rise_d $code _ps}] \
+    [lmap code $dco_codes {string cat fall_d $code _ps}] least_step_ps range_ps]
+set pfd_states {idle_11 idle_01 up_11 up_01 up_00 up_10 idle_10 dn_11 dn_10 dn_00 dn_01 idle_00}
+set pfd_quiescent_figures [concat [lmap state $pfd_states {string cat iq_ $state _ua}] iq_worst_ua]
+set pfd_dead_zone_figures {up_level_pct dn_level_pct dead_zone_ps reset_ps lead_gain lag_gain}
+
+# Netlist of breakpoints every 0.125 ps through a window of `length` at each
+# of `starts`. A stub switches at its threshold only at the next time step of
+# the bench's own .tran, up to 1 ps late, so the runs that are held to a part
+# of a ps add these where the cell under test switches.
+proc fine_steps {name length starts} {
+    global root
+    set text ""
+    set pulses [expr {round($length / 500e-15)}]
+    set index 0
+    foreach start $starts {
+        incr index
+        append text "VFINE$index FINE$index 0 PULSE(0 1 $start 125f 125f 125f 500f $pulses)\n"
+        append text "RFINE$index FINE$index 0 1meg\n"
+    }
+    set path [file join build tests benches $name.sp]
+    set handle [open [file join $root $path] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# In tdc_edges.sp the input is at half VDD at 1.025 ns and 3.075 ns, and the
+# stub's driver takes 14 to 30 ps
+proc tdc_edges_run {name values} {
+    set netlists [list tests/cases/tdcdly_stub.sp [fine_steps ${name}_steps 60e-12 {1.03e-9 3.08e-9}]]
+    return [run_bench $name tdc_edges.sp $netlists [dict merge {vdd 1.2} $::tdc_stub $values] $::tdc_edges_figures]
+}
+
+proc tdc_quiescent_run {name values} {
+    set params [dict merge {vdd 1.32} $::tdc_stub $values]
+    return [run_bench $name quiescent_tdcdly.sp {tests/cases/tdcdly_stub.sp} $params $::tdc_quiescent_figures]
+}
+
+# In dco_codes.sp the input is at half VDD at 1.025 ns and 3.075 ns into each
+# 4 ns slot, and the stub's driver takes 20 to 50 ps
+proc dco_codes_run {name values} {
+    set starts {}
+    for {set slot 0} {$slot < 8} {incr slot} {
+        lappend starts [expr {($slot * 4 + 1.03) * 1e-9}] [expr {($slot * 4 + 3.08) * 1e-9}]
+    }
+    set netlists [list tests/cases/dcodly_stub.sp [fine_steps ${name}_steps 60e-12 $starts]]
+    return [run_bench $name dco_codes.sp $netlists [dict merge {vdd 1.2} $::dco_stub $values] $::dco_codes_figures]
+}
+
+proc dco_quiescent_run {name values} {
+    set params [dict merge {vdd 1.32} $::dco_stub $values]
+    return [run_bench $name quiescent_dcodly.sp {tests/cases/dcodly_stub.sp} $params $::dco_quiescent_figures]
+}
+
+# In pfd_dead_zone.sp the measured edges start at 10, 15 and 20 ns, and the
+# stub's outputs fall from 416 ps later
+proc pfd_dead_zone_run {name values} {
+    set starts {}
+    foreach edge {10e-9 15e-9 20e-9} {
+        lappend starts $edge [expr {$edge + 100e-12}] [expr {$edge + 400e-12}]
+    }
+    set netlists [list tests/cases/pfd_stub.sp [fine_steps ${name}_steps 100e-12 $starts]]
+    return [run_bench $name pfd_dead_zone.sp $netlists [dict merge {vdd 1.2} $::pfd_stub $values] $::pfd_dead_zone_figures]
+}
+
+proc pfd_quiescent_run {name values} {
+    set params [dict merge {vdd 1.32} $::pfd_stub $values]
+    return [run_bench $name quiescent_pfd.sp {tests/cases/pfd_stub.sp} $params $::pfd_quiescent_figures]
+}
+
+# The figure whose value is largest, and whether iq_worst_ua holds that value
+proc worst_state {figures} {
+    set worst ""
+    dict for {figure value} $figures {
+        if {$figure ne "iq_worst_ua" && ($worst eq "" || $value > [dict get $figures $worst])} {
+            set worst $figure
+        }
+    }
+    return [list $worst [expr {[dict get $figures $worst] == [dict get $figures iq_worst_ua]}]]
+}
+
+# Reads a log as it is, then without its last figure, then with that figure
+# unreadable in three ways; 1 where the read failed, and the message for the
+# missing figure
+proc garbled {name log figures} {
+    set figure [lindex $figures end]
+    set results [list [catch {bench_figures $name $log $figures}]]
+    regsub -line "^$figure\\s*=.*\$" $log {} missing
+    lappend results [catch {bench_figures $name $missing $figures} message] $message
+    foreach value {nan 1.2.3 {}} {
+        regsub -line "^($figure\\s*=\\s*)\\S*" $log "\\1$value" unreadable
+        lappend results [catch {bench_figures $name $unreadable $figures}]
+    }
+    return $results
+}
+
+# TDC ELEMENT, QUIESCENT CURRENT
+test tdc-quiescent-1 {the worst state is A low, the first one read} -body {
+    set figures [tdc_quiescent_run tdc_quiescent_1 {stub_iq_low 0.9u stub_iq_high 0.3u}]
+    list [near $figures iq_low_ua 0.9 1e-3] [near $figures iq_high_ua 0.3 1e-3] [worst_state $figures]
+} -result {ok ok {iq_low_ua 1}}
+
+test tdc-quiescent-2 {the worst state is A high, the last one read} -body {
+    set figures [tdc_quiescent_run tdc_quiescent_2 {stub_iq_low 0.3u stub_iq_high 0.9u}]
+    list [near $figures iq_low_ua 0.3 1e-3] [near $figures iq_high_ua 0.9 1e-3] [worst_state $figures]
+} -result {ok ok {iq_high_ua 1}}
+
+test tdc-quiescent-3 {a current just past 1 uA is reported above the limit} -body {
+    set figures [tdc_quiescent_run tdc_quiescent_3 {stub_iq_low 0.2u stub_iq_high 1.01u}]
+    set value [dict get $figures iq_worst_ua]
+    expr {$value > 1.0 && $value < 1.02}
+} -result 1
+
+test tdc-quiescent-4 {a missing or unreadable worst current fails} -body {
+    set params [dict merge {vdd 1.32} $tdc_stub {stub_iq_low 0.2u stub_iq_high 0.3u}]
+    set log [bench_log tdc_quiescent_4 quiescent_tdcdly.sp {tests/cases/tdcdly_stub.sp} $params]
+    garbled tdc_quiescent_4 $log $tdc_quiescent_figures
+} -result {0 1 {bench tdc_quiescent_4: figure iq_worst_ua is missing} 1 1 1}
+
+# TDC ELEMENT, EDGES
+# Y is loaded by its own 2 fF and four inputs of 2 fF, so C = 10 fF. Rising,
+# ln(2) x 10 kohm x 10 fF = 69.31 ps, falling, ln(2) x 5 kohm x 10 fF =
+# 34.66 ps, and the mismatch is 200 x 34.66 / 103.97 = 66.67%. One load
+# missing gives 62.38 ps, and swapped edges give 34.66 ps for the rise.
+test tdc-edges-1 {rise and fall agree with ln(2) R C over four loads} -body {
+    set figures [tdc_edges_run tdc_edges_1 {stub_rise_r 10k stub_fall_r 5k}]
+    list [near $figures rise_ps 69.31 0.1] [near $figures fall_ps 34.66 0.1] [near $figures mismatch_pct 66.67 0.2]
+} -result {ok ok ok}
+
+# 200 x (10.52335 - 10) / 20.52335 = 5.10%, with either edge the slower
+test tdc-edges-2 {a mismatch just past 5% is reported above the limit, rise slower} -body {
+    set figures [tdc_edges_run tdc_edges_2 {stub_rise_r 10.52335k stub_fall_r 10k}]
+    set value [dict get $figures mismatch_pct]
+    expr {$value > 5.0 && $value < 5.2}
+} -result 1
+
+test tdc-edges-3 {a mismatch just past 5% is reported above the limit, fall slower} -body {
+    set figures [tdc_edges_run tdc_edges_3 {stub_rise_r 10k stub_fall_r 10.52335k}]
+    set value [dict get $figures mismatch_pct]
+    expr {$value > 5.0 && $value < 5.2}
+} -result 1
+
+test tdc-edges-4 {outputs that never switch fail the run} -body {
+    tdc_edges_run tdc_edges_4 {stub_rise_r 1e15 stub_fall_r 1e15}
+} -returnCodes error -match glob -result {bench tdc_edges_4 failed*}
+
+test tdc-edges-5 {a missing or unreadable mismatch fails} -body {
+    set log [bench_log tdc_edges_5 tdc_edges.sp {tests/cases/tdcdly_stub.sp} [dict merge {vdd 1.2} $tdc_stub]]
+    garbled tdc_edges_5 $log $tdc_edges_figures
+} -result {0 1 {bench tdc_edges_5: figure mismatch_pct is missing} 1 1 1}
+
+# DCO STAGE, QUIESCENT CURRENT
+# The stub draws one unit more in each state, counted as 8 x A + D2 D1 D0, so
+# every state has its own current and A high with code 111 is the last read.
+test dco-quiescent-1 {each of the 16 states is read into its own figure} -body {
+    set figures [dco_quiescent_run dco_quiescent_1 {stub_iq_unit 0.01u}]
+    set wrong {}
+    set units 1
+    foreach state $dco_states {
+        set check [near $figures iq_${state}_ua [expr {0.01 * $units}] 1e-4]
+        if {$check ne "ok"} {
+            lappend wrong $check
+        }
+        incr units
+    }
+    list $wrong [worst_state $figures]
+} -result {{} {iq_a1_d111_ua 1}}
+
+test dco-quiescent-2 {the worst state is the first one read} -body {
+    set figures [dco_quiescent_run dco_quiescent_2 {stub_iq_unit 0.01u stub_iq_hot 0.5u stub_hot_state 0}]
+    list [worst_state $figures] [near $figures iq_worst_ua 0.51 1e-3]
+} -result {{iq_a0_d000_ua 1} ok}
+
+test dco-quiescent-3 {a current just past 1 uA is reported above the limit} -body {
+    set figures [dco_quiescent_run dco_quiescent_3 {stub_iq_unit 1n stub_iq_hot 1u stub_hot_state 5}]
+    set value [dict get $figures iq_worst_ua]
+    list [expr {$value > 1.0 && $value < 1.02}] [worst_state $figures]
+} -result {1 {iq_a0_d101_ua 1}}
+
+test dco-quiescent-4 {a missing or unreadable worst current fails} -body {
+    set log [bench_log dco_quiescent_4 quiescent_dcodly.sp {tests/cases/dcodly_stub.sp} [dict merge {vdd 1.32} $dco_stub]]
+    garbled dco_quiescent_4 $log $dco_quiescent_figures
+} -result {0 1 {bench dco_quiescent_4: figure iq_worst_ua is missing} 1 1 1}
+
+# DCO STAGE, CODES
+# Y carries its own 2 fF and one input of 1 fF, so C = 3 fF, and R = 10 kohm
+# + 2 kohm for each unit of the code. Each delay is ln(2) R C: 20.79 ps at
+# 000, 41.59 ps at 101, and a step of ln(2) x 2 kohm x 3 fF = 4.159 ps, so
+# the range is 7 x 4.159 = 29.11 ps. A second load gives steps of 5.545 ps.
+test dco-codes-1 {delays, step and range agree with ln(2) R C} -body {
+    set figures [dco_codes_run dco_codes_1 {}]
+    list [near $figures rise_d000_ps 20.79 0.1] [near $figures fall_d101_ps 41.59 0.1] \
+        [near $figures least_step_ps 4.159 0.05] [near $figures range_ps 29.11 0.1]
+} -result {ok ok ok ok}
+
+# 48.09 ohm more than a step at code 011 makes the rise at 100 faster by
+# ln(2) x 48.09 ohm x 3 fF = 0.1 ps
+test dco-codes-2 {a delay that falls by 0.1 ps at one step gives a negative least step} -body {
+    set figures [dco_codes_run dco_codes_2 {stub_bump_code 3 stub_bump_rise_r 2048.09}]
+    set value [dict get $figures least_step_ps]
+    expr {$value < 0 && $value > -0.2}
+} -result 1
+
+# 1 kohm more on the fall at 000 halves the step from 000 to 001 on that edge
+# to 2.079 ps and leaves a fall range of 29.11 - 2.08 = 27.03 ps
+test dco-codes-3 {the least step at the lowest code, falling edge, is found} -body {
+    set figures [dco_codes_run dco_codes_3 {stub_bump_code 0 stub_bump_fall_r 1k}]
+    list [near $figures least_step_ps 2.079 0.05] [near $figures range_ps 27.03 0.1] \
+        [near $figures rise_d000_ps 20.79 0.1]
+} -result {ok ok ok}
+
+# 1 kohm less on the rise at 111 halves the step from 110 to 111 on that edge
+test dco-codes-4 {the least step at the highest code, rising edge, is found} -body {
+    set figures [dco_codes_run dco_codes_4 {stub_bump_code 7 stub_bump_rise_r -1k}]
+    list [near $figures least_step_ps 2.079 0.05] [near $figures range_ps 27.03 0.1] \
+        [near $figures fall_d111_ps 49.91 0.1]
+} -result {ok ok ok}
+
+test dco-codes-5 {outputs that never switch fail the run} -body {
+    dco_codes_run dco_codes_5 {stub_r 1e15}
+} -returnCodes error -match glob -result {bench dco_codes_5 failed*}
+
+test dco-codes-6 {a missing or unreadable range fails} -body {
+    set log [bench_log dco_codes_6 dco_codes.sp {tests/cases/dcodly_stub.sp} [dict merge {vdd 1.2} $dco_stub]]
+    garbled dco_codes_6 $log $dco_codes_figures
+} -result {0 1 {bench dco_codes_6: figure range_ps is missing} 1 1 1}
+
+# PFD, QUIESCENT CURRENT
+# The stub draws one unit, and one more for each weight that is high: REF 1,
+# FB 2, UP 4 and DN 8. DN high with both inputs high draws most, 12 units.
+test pfd-quiescent-1 {each output state and input pair is read into its own figure} -body {
+    set figures [pfd_quiescent_run pfd_quiescent_1 {stub_iq_unit 0.01u}]
+    set weights {idle 0 up 4 dn 8}
+    set wrong {}
+    foreach state $pfd_states {
+        lassign [split $state _] outputs inputs
+        set units [expr {1 + [dict get $weights $outputs] + [string index $inputs 0] + 2 * [string index $inputs 1]}]
+        set check [near $figures iq_${state}_ua [expr {0.01 * $units}] 1e-4]
+        if {$check ne "ok"} {
+            lappend wrong $check
+        }
+    }
+    list $wrong [worst_state $figures]
+} -result {{} {iq_dn_11_ua 1}}
+
+test pfd-quiescent-2 {the worst state is the first one read, idle with both inputs high} -body {
+    set figures [pfd_quiescent_run pfd_quiescent_2 {stub_iq_unit 0.01u stub_iq_hot 0.5u stub_hot_state 3}]
+    list [worst_state $figures] [near $figures iq_worst_ua 0.54 1e-3]
+} -result {{iq_idle_11_ua 1} ok}
+
+test pfd-quiescent-3 {the worst state is the last one read, idle with both inputs low} -body {
+    set figures [pfd_quiescent_run pfd_quiescent_3 {stub_iq_unit 0.01u stub_iq_hot 0.5u stub_hot_state 0}]
+    list [worst_state $figures] [near $figures iq_worst_ua 0.51 1e-3]
+} -result {{iq_idle_00_ua 1} ok}
+
+test pfd-quiescent-4 {a current just past 1 uA is reported above the limit} -body {
+    set figures [pfd_quiescent_run pfd_quiescent_4 {stub_iq_unit 1n stub_iq_hot 1u stub_hot_state 6}]
+    set value [dict get $figures iq_worst_ua]
+    list [expr {$value > 1.0 && $value < 1.02}] [worst_state $figures]
+} -result {1 {iq_up_01_ua 1}}
+
+test pfd-quiescent-5 {a missing or unreadable worst current fails} -body {
+    set log [bench_log pfd_quiescent_5 quiescent_pfd.sp {tests/cases/pfd_stub.sp} [dict merge {vdd 1.32} $pfd_stub]]
+    garbled pfd_quiescent_5 $log $pfd_quiescent_figures
+} -result {0 1 {bench pfd_quiescent_5: figure iq_worst_ua is missing} 1 1 1}
+
+# PFD, DEAD ZONE
+# The reset falls ln(2) x 200 kohm x 3 fF = 415.9 ps after both outputs are
+# set. With 100 ohm on each edge into 300 fF, UP rises to half VDD in ln(2) x
+# 30 ps = 20.79 ps, and with 200 ohm it falls in 41.59 ps. The UP pulse is
+# 415.9 + 41.59 - 20.79 = 436.7 ps, and the DN pulse 20.79 ps shorter. Half
+# the load halves the dead zone, and a swapped edge turns its sign.
+test pfd-dead-zone-1 {dead zone and reset agree with ln(2) R C at 300 fF} -body {
+    set figures [pfd_dead_zone_run pfd_dead_zone_1 {stub_up_fall_r 200}]
+    list [near $figures dead_zone_ps 20.79 0.1] [near $figures reset_ps 436.7 0.5] \
+        [near $figures lead_gain [expr {(5 + 20.79) / 5}] 0.02] [near $figures lag_gain [expr {(-5 + 20.79) / -5}] 0.02]
+} -result {ok ok ok ok}
+
+# UP falls 2.55 ps early with 12.263 ohm less on its fall (ln(2) x 12.263 ohm
+# x 300 fF), so the lead gives (5 - 2.55) / 5 = 0.49 and the lag 1.51
+test pfd-dead-zone-2 {a lead gain just under 0.5 is reported below the limit} -body {
+    set figures [pfd_dead_zone_run pfd_dead_zone_2 {stub_up_fall_r 87.737}]
+    list [near $figures lead_gain 0.49 0.005] [near $figures lag_gain 1.51 0.005]
+} -result {ok ok}
+
+test pfd-dead-zone-3 {a lag gain just under 0.5 is reported below the limit} -body {
+    set figures [pfd_dead_zone_run pfd_dead_zone_3 {stub_up_fall_r 112.263}]
+    list [near $figures lead_gain 1.51 0.005] [near $figures lag_gain 0.49 0.005]
+} -result {ok ok}
+
+test pfd-dead-zone-4 {levels just under 90% are reported below the limit, each on its own output} -body {
+    set figures [pfd_dead_zone_run pfd_dead_zone_4 {stub_up_top 0.899 stub_dn_top 0.95}]
+    list [near $figures up_level_pct 89.9 0.05] [near $figures dn_level_pct 95.0 0.05]
+} -result {ok ok}
+
+test pfd-dead-zone-5 {a DN pulse that never reaches half VDD fails the run} -body {
+    pfd_dead_zone_run pfd_dead_zone_5 {stub_dn_top 0.3}
+} -returnCodes error -match glob -result {bench pfd_dead_zone_5 failed*}
+
+test pfd-dead-zone-6 {a missing or unreadable gain fails} -body {
+    set log [bench_log pfd_dead_zone_6 pfd_dead_zone.sp {tests/cases/pfd_stub.sp} [dict merge {vdd 1.2} $pfd_stub]]
+    garbled pfd_dead_zone_6 $log $pfd_dead_zone_figures
+} -result {0 1 {bench pfd_dead_zone_6: figure lag_gain is missing} 1 1 1}
+
 cleanupTests

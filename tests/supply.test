@@ -311,6 +311,76 @@ test input-8 {a garbled supply voltage fails} -body {
     bench_failure bad_vdd [two_transitions] [stub_header bad_vdd {}] $stub 1.2V
 } -result {1 0 {supply: SIGNOFF_VDD is '1.2V', not a voltage}}
 
+# CELLS WITH MORE INPUTS OR A SLOWER OUTPUT
+test ties-1 {inputs the bench does not drive are tied all low, then all high} -body {
+    list [supply::tie_states {}] [supply::tie_states {D0 D1}]
+} -result {{{}} {{D0 0 D1 0} {D0 1 D1 1}}}
+
+test ties-2 {a tied input gets a source of its level, beside the driven one} -body {
+    set sources [supply::sources [supply::schedule {0.01} 0.001] 1.2 {D0 1 D1 0}]
+    list [dict keys $sources] [dict get $sources pin_d0] [dict get $sources pin_d1]
+} -result {{a pin_d0 pin_d1} 1.2 0.0}
+
+test ties-3 {a port that is neither driven, loaded, tied nor a supply fails} -body {
+    supply::connections vultar_dcodly_1 {A D0 D1 D2 Y VDD VSS} A Y {D0 D1}
+} -returnCodes error -result {port D2 of vultar_dcodly_1 is neither A, Y, VDD nor VSS}
+
+test rate-1 {the hold grows with the cell's own rate where it is slower than 8 ns/pF, never below it} -body {
+    list [supply::rate vultar_dcodly_1] [supply::rate vultar_binv_1] [supply::hold 0.3 [supply::rate vultar_dcodly_1]]
+} -result {25.0 8.0 9.5}
+
+# CLOCKED CELLS
+# Windows of vultar_pfd_1: REF rises and sets UP, FB rises and clears both,
+# both fall, then the same with FB first.
+
+test clocked-1 {each clock sets its own register, and the second set clears both, in either order} -body {
+    set windows [supply::clocked_schedule {REF FB} {0.01} 0.001]
+    list [lmap window $windows {list [dict get $window pin] [dict get $window edge]}] \
+        [lmap state [supply::clocked_states {REF FB} $windows] {dict values $state}]
+} -result {{{REF rise} {FB rise} {REF fall} {FB fall} {FB rise} {REF rise} {FB fall} {REF fall}} {{1 0} {0 0} {0 0} {0 0} {0 1} {0 0} {0 0} {0 0}}}
+
+test clocked-2 {each window follows the last without a gap, with the ramp of its transition} -body {
+    set windows [supply::clocked_schedule {REF FB} {0.06 0.3} 0.001]
+    set gaps 0
+    foreach first [lrange $windows 0 end-1] second [lrange $windows 1 end] {
+        if {abs([dict get $first end] - [dict get $second begin]) > 1e-12} {
+            incr gaps
+        }
+    }
+    list [llength $windows] $gaps [dict get [lindex $windows 0] ramp] [dict get [lindex $windows 8] ramp]
+} -result {16 0 0.1 0.5}
+
+proc clocked_log {levels} {
+    set lines {}
+    set index 0
+    foreach {up dn} $levels {
+        incr index
+        lappend lines "edge index=$index ivdd=0.001 ivss=0.001 droop=0.01 vss_high=0.01 charge=1e-14 end_out_up=$up end_out_dn=$dn"
+    }
+    return [join $lines \n]
+}
+
+test clocked-3 {an output rise, a fall of both and a window without change are told apart} -body {
+    set windows [supply::clocked_schedule {REF FB} {0.01} 0.001]
+    set states [supply::clocked_states {REF FB} $windows]
+    set records [supply::clocked_records [clocked_log {1.2 0 0 0 0 0 0 0 0 1.2 0 0 0 0 0 0}] vultar_pfd_1 $windows \
+        $states {REF UP FB DN} 1.2]
+    lmap record $records {dict get $record output}
+} -result {rise fall none none rise fall none none}
+
+test clocked-4 {an output left set where both should be clear fails} -body {
+    set windows [supply::clocked_schedule {REF FB} {0.01} 0.001]
+    set states [supply::clocked_states {REF FB} $windows]
+    supply::clocked_records [clocked_log {1.2 0 1.2 1.2 0 0 0 0 0 1.2 0 0 0 0 0 0}] vultar_pfd_1 $windows \
+        $states {REF UP FB DN} 1.2
+} -returnCodes error -result {UP of vultar_pfd_1 stood at 1.200 V at the end of FB's rise at 0.01 ns, where 0 was due}
+
+test clocked-5 {a run that printed fewer windows fails} -body {
+    set windows [supply::clocked_schedule {REF FB} {0.01} 0.001]
+    supply::clocked_records [clocked_log {1.2 0}] vultar_pfd_1 $windows \
+        [supply::clocked_states {REF FB} $windows] {REF UP FB DN} 1.2
+} -returnCodes error -result {the run of vultar_pfd_1 printed 1 edges, not 8}
+
 # DROOP HAND CALCULATION
 # Typical corner, extracted netlist, fastest input. The droop through 10 ohm must
 # be the peak current drawn straight from VDD times 10 ohm within 15%, and must
