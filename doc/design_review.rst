@@ -102,8 +102,12 @@ Findings of the plan review and the first cell
      - An internal pin RST serves as both clears, tried with sign-off's
        liberty check before the PFD is drawn. If it is refused, plain arcs
        are written and the reset is held by the PFD's own bench.
-     - Sign-off's liberty check on vultar_pfd_1. The cell is not drawn yet.
-       Listed as pending.
+     - Sign-off's liberty check on vultar_pfd_1. The internal pin form
+       passed ``signoff run tests/cases/pfd_rst_trial.toml --only liberty``
+       with no complaint from OpenSTA, once ``next_state`` was written as
+       ``"1"`` (OpenSTA warns on ``"1'b1"``). The characterised Liberty
+       carries it, with the clear arcs as ``rising_edge`` arcs from the
+       other clock, and passes liberty, logic and arcs.
    * - R7
      - The npn13G2 is read into Magic as a read-only cell, so erasing its
        base contact in the Magic script leaves the GDS unchanged and lvs

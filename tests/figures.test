@@ -116,4 +116,45 @@ test supply-2 {VDD comes before VSS and the cell, buf_8 and buf_16 keep their co
         [string match {*76.1 fF*} [join $lines]]
 } -result {{     - 1.23, 5.68} {     - 2.50, 1.58} {     - 4.50, 2.57} 1}
 
+# PLAIN TABLES
+proc plain_line {bench corner values} {
+    set pairs {}
+    dict for {name value} $values {
+        lappend pairs $name=$value
+    }
+    return "$bench $corner: [join $pairs {, }]"
+}
+
+test plain-1 {each corner's row holds the bench's columns in order} -body {
+    set results [dict create]
+    foreach corner $figures::corners {
+        dict set results $corner [figures::parse [plain_line tdc_edges $corner {fall_ps 74.71 rise_ps 73.86 mismatch_pct 1.147}] \
+            tdc_edges $corner]
+    }
+    set lines [split [figures::plain_table tdc_edges $results] \n]
+    set first [lsearch -exact $lines "   * - typ_1p20V_25C"]
+    lrange $lines [expr {$first + 1}] [expr {$first + 3}]
+} -result {{     - 73.86} {     - 74.71} {     - 1.15}}
+
+test plain-2 {a bench line without one of its columns fails} -body {
+    figures::parse [plain_line pfd_dead_zone typ_1p20V_25C {up_level_pct 98 dn_level_pct 98 reset_ps 978 \
+        dead_zone_ps 0.05 lead_gain 1.07}] pfd_dead_zone typ_1p20V_25C
+} -returnCodes error -result {figures: pfd_dead_zone at typ_1p20V_25C printed no lag_gain}
+
+test log-1 {a plain bench's figures are read from the lines of its log, between other output} -body {
+    set log "Circuit: tdc\nrise                =  7.386e-11 targ=  1.1e-09 trig=  1.0e-09\nrise_ps             =  7.386000e+01\n"
+    append log "fall_ps = 74.71\nmismatch_pct        =  1.147000e+00\nNote: done\n"
+    figures::log_values $log tdc_edges typ_1p20V_25C
+} -result {rise_ps 7.386000e+01 fall_ps 74.71 mismatch_pct 1.147000e+00}
+
+test log-2 {a figure missing from the log fails, and one printed twice too} -body {
+    list [catch {figures::log_values "rise_ps = 73.86\nfall_ps = 74.71\n" tdc_edges typ_1p20V_25C} message] $message \
+        [catch {figures::log_values "rise_ps = 73.86\nrise_ps = 73.9\nfall_ps = 74.71\nmismatch_pct = 1\n" \
+            tdc_edges typ_1p20V_25C} message] $message
+} -result {1 {figures: tdc_edges at typ_1p20V_25C printed no mismatch_pct} 1 {figures: tdc_edges at typ_1p20V_25C printed rise_ps more than once}}
+
+test log-3 {a garbled figure in the log fails} -body {
+    figures::log_values "rise_ps = 73.8.6\nfall_ps = 74.71\nmismatch_pct = 1\n" tdc_edges typ_1p20V_25C
+} -returnCodes error -result {figures: unreadable figure 'rise_ps = 73.8.6' for tdc_edges at typ_1p20V_25C}
+
 cleanupTests

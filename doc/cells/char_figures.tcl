@@ -109,34 +109,55 @@ proc char_figures::read_levels {path cell} {
     return $levels
 }
 
-# Arc, grid and rows of one cell at one corner. Rows are keyed by
-# {transition load edge} with the CSV's own number strings.
-proc char_figures::cell_grid {path rows cell} {
+# Arc, grid and rows of one output of a cell at one corner. Rows are keyed
+# by {transition load edge} with the CSV's own number strings. Where side
+# states give several rows of one point, the slower is kept, as in the
+# Liberty. Each output edge may have its own related pin (a clock that sets
+# the output and one that clears it), but only one.
+proc char_figures::cell_grid {path rows cell {pin ""}} {
     variable edges
-    set arcs {}
+    set pins {}
+    foreach row $rows {
+        if {[dict get $row cell] eq $cell && ($pin eq "" || [dict get $row pin] eq $pin) && [dict get $row pin] ni $pins} {
+            lappend pins [dict get $row pin]
+        }
+    }
+    if {[llength $pins] == 0} {
+        fail "$path has no rows of $cell[expr {$pin eq "" ? "" : " $pin"}]"
+    }
+    if {[llength $pins] > 1} {
+        fail "$cell has the outputs [join $pins {, }] in $path, and the datasheet figures take one (name it with -pin)"
+    }
+
+    set related [dict create]
+    set whens {}
     set points [dict create]
     foreach row $rows {
-        if {[dict get $row cell] ne $cell} {
+        if {[dict get $row cell] ne $cell || [dict get $row pin] ne [lindex $pins 0]} {
             continue
         }
-        set arc [list [dict get $row related_pin] [dict get $row pin] [dict get $row when]]
-        if {$arc ni $arcs} {
-            lappend arcs $arc
+        set edge [dict get $row output_edge]
+        set output [list [dict get $row pin] $edge]
+        if {[dict exists $related $output] && [dict get $related $output] ne [dict get $row related_pin]} {
+            fail "$cell has two arcs to the $edge of [dict get $row pin] in $path\
+                ([dict get $related $output] and [dict get $row related_pin]), and the datasheet figures take one"
         }
-        set key [list [dict get $row transition_ns] [dict get $row load_pf] [dict get $row output_edge]]
+        dict set related $output [dict get $row related_pin]
+        if {[dict get $row when] ni $whens} {
+            lappend whens [dict get $row when]
+        }
+        set key [list [dict get $row transition_ns] [dict get $row load_pf] $edge]
         if {[dict exists $points $key]} {
-            fail "$path has two rows of $cell at transition [lindex $key 0] ns, load [lindex $key 1] pF, [lindex $key 2]"
+            set other [dict get $points $key]
+            if {[dict get $other when] eq [dict get $row when]} {
+                fail "$path has two rows of $cell at transition [lindex $key 0] ns, load [lindex $key 1] pF, [lindex $key 2]"
+            }
+            if {[dict get $other delay_ns] >= [dict get $row delay_ns]} {
+                continue
+            }
         }
         dict set points $key $row
     }
-    if {[llength $arcs] == 0} {
-        fail "$path has no rows of $cell"
-    }
-    if {[llength $arcs] > 1} {
-        set names [lmap arc $arcs {arc_name $arc}]
-        fail "$cell has [llength $arcs] arcs in $path ([join $names {, }]), and the datasheet figures take a cell with one"
-    }
-
     set transitions [lsort -real -unique [lmap key [dict keys $points] {lindex $key 0}]]
     set loads [lsort -real -unique [lmap key [dict keys $points] {lindex $key 1}]]
     foreach transition $transitions {
@@ -148,12 +169,18 @@ proc char_figures::cell_grid {path rows cell} {
             }
         }
     }
-    return [dict create arc [lindex $arcs 0] transitions $transitions loads $loads points $points]
+    set pin [lindex $pins 0]
+    set arc [list [dict get $related [list $pin rise]] [dict get $related [list $pin fall]] $pin [llength $whens]]
+    return [dict create arc $arc transitions $transitions loads $loads points $points]
 }
 
 proc char_figures::arc_name {arc} {
-    lassign $arc related pin when
-    return "$related to $pin[expr {$when eq "" ? "" : " when $when"}]"
+    lassign $arc rise fall pin sides
+    set name [expr {$rise eq $fall ? "$rise to $pin" : "$rise to $pin rise, $fall to $pin fall"}]
+    if {$sides > 1} {
+        append name ", the slowest side state"
+    }
+    return $name
 }
 
 # Day of the run behind a CSV: its commit date while git holds it unchanged,
@@ -174,7 +201,7 @@ proc char_figures::run_date {path} {
 }
 
 # Corners of the CSVs in the order of the corner table, as a dict corner -> {path grid}
-proc char_figures::load_corners {paths cell} {
+proc char_figures::load_corners {paths cell {pin ""}} {
     set found [dict create]
     foreach path $paths {
         lassign [read_csv $path] corner rows
@@ -184,7 +211,7 @@ proc char_figures::load_corners {paths cell} {
         if {[dict exists $found $corner]} {
             fail "[dict get $found $corner path] and $path are both of corner $corner"
         }
-        dict set found $corner [dict create path $path grid [cell_grid $path $rows $cell]]
+        dict set found $corner [dict create path $path grid [cell_grid $path $rows $cell $pin]]
     }
     set ordered [dict create]
     foreach corner [corners::names] {
@@ -242,7 +269,7 @@ proc char_figures::table_text {cell corners levels levels_path} {
     variable generator
     set grid [dict get [lindex [dict values $corners] 0] grid]
     set arc [dict get $grid arc]
-    set pin [lindex $arc 1]
+    set pin [lindex $arc 2]
     set transitions [dict get $grid transitions]
     set loads [dict get $grid loads]
     set run [run_text $corners]
@@ -277,7 +304,9 @@ proc char_figures::table_text {cell corners levels levels_path} {
         lassign $entry pin corner low high reduced
         list $pin $corner $low $high $reduced
     }]
-    append text [list_table "Settled output levels of $cell in each input state (DC), from [shown $levels_path]" \
+    set how [expr {[dict get $grid arc] ne "" && [lindex [dict get $grid arc] 0] ne [lindex [dict get $grid arc] 1]
+        ? "with each register empty and set (transient runs)" : "in each input state (DC)"}]
+    append text [list_table "Settled output levels of $cell $how, from [shown $levels_path]" \
         {Pin Corner "Low (V)" "High (V)" "Reduced swing"} $rows]
 
     set plotted [middle_transition $transitions]
@@ -312,7 +341,7 @@ proc char_figures::plot_script {cell corners folder delay_png supply_png} {
     variable plot_size
     variable plot_font
     set grid [dict get [lindex [dict values $corners] 0] grid]
-    set pin [lindex [dict get $grid arc] 1]
+    set pin [lindex [dict get $grid arc] 2]
     set transition [middle_transition [dict get $grid transitions]]
     set title "$cell, [arc_name [dict get $grid arc]], $transition ns input: [join [dict keys $corners] { and }]"
 
@@ -374,9 +403,13 @@ proc char_figures::finish_png {path note} {
 proc char_figures::main {arguments} {
     variable root
     variable generator
+    set pin ""
+    if {[lindex $arguments 0] eq "-pin"} {
+        set arguments [lassign $arguments option pin]
+    }
     set paths [lassign $arguments cell out]
     if {$cell eq "" || $out eq ""} {
-        fail "usage: char_figures.tcl CELL OUTDIR \[CSV...\] (a CSV named levels.csv gives the settled levels, else reports/levels.csv)"
+        fail "usage: char_figures.tcl ?-pin PIN? CELL OUTDIR \[CSV...\] (a CSV named levels.csv gives the settled levels, else reports/levels.csv)"
     }
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not installed (Debian package gnuplot-nox)"
@@ -398,7 +431,7 @@ proc char_figures::main {arguments} {
             fail "reports/ holds no supply_*.csv"
         }
     }
-    set corners [load_corners $paths $cell]
+    set corners [load_corners $paths $cell $pin]
     set levels [read_levels $levels_path $cell]
 
     # Scratch

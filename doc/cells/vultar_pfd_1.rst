@@ -1,0 +1,189 @@
+vultar_pfd_1
+============
+
+Three-state phase-frequency detector. A rising REF sets UP, a rising FB sets
+DN, and once both are set a delayed AND of the two outputs clears both. The
+reset delay lets both outputs reach full level at zero phase error, so the
+detector has no dead zone. The cell is two sg13g2 rows tall and 34 sites
+wide.
+
+Circuit
+-------
+
+Each side is a flip-flop whose data input is held high, built from static
+gates so that it holds its state with any clock at any corner.
+
+* The clock inverter makes CKB from the side's clock (REF or FB).
+* The master latch is M = NOR(RST, MB) with MB = NOR(M, CKB). It is set
+  while the clock is low and holds while the clock is high.
+* The slave latch is S = NOR(RST, SB) with SB = !(S | CK & M). It takes the
+  master's state when the clock rises and holds it after the clock falls.
+* A three-finger inverter drives the output (UP or DN) from SB.
+
+The reset is a NAND2 of UP and DN followed by three inverters, the middle
+two with 0.3 um gates to lengthen the delay. Because the NAND takes the
+outputs themselves, the reset starts only once both outputs have passed its
+threshold, and the delay chain holds it off until they approach the rail,
+with 300 fF on each.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+   * - REF
+     - input, clock
+     - Metal1, lower row
+   * - FB
+     - input, clock
+     - Metal1, upper row
+   * - UP
+     - output
+     - Metal1, lower row
+   * - DN
+     - output
+     - Metal1, upper row
+   * - VDD
+     - supply
+     - Metal1 middle rail
+   * - VSS
+     - ground
+     - Metal1 outer rails, joined through the row above and below
+
+.. list-table:: Devices of one side (suffix U on the REF side, D on the FB side; L = 0.13 um)
+   :header-rows: 1
+
+   * - Devices
+     - W (um), PMOS and NMOS
+     - Function
+   * - MC1, MC2
+     - 0.84, 0.42
+     - clock inverter
+   * - MM1 to MM4
+     - 1.12 in series, 0.42 in parallel
+     - M = NOR(RST, MB)
+   * - MM5 to MM8
+     - 1.12 in series, 0.42 in parallel
+     - MB = NOR(M, CKB)
+   * - MS1 to MS4
+     - 1.12 in series, 0.42 in parallel
+     - S = NOR(RST, SB)
+   * - MS5 to MS10
+     - 1.12, 0.42 and 0.74
+     - SB = !(S | CK & M)
+   * - MO1, MO2
+     - 3 x 1.12, 3 x 0.74
+     - output driver
+
+.. list-table:: Reset (L = 0.13 um unless stated)
+   :header-rows: 1
+
+   * - Devices
+     - W (um), PMOS and NMOS
+     - Function
+   * - MRA1 to MRA4
+     - 1.12, 0.42
+     - RB0 = NAND(UP, DN)
+   * - MRB1, MRB2
+     - 0.84, 0.42, L = 0.3 um
+     - R1 = !RB0
+   * - MRC1, MRC2
+     - 0.84, 0.42, L = 0.3 um
+     - RB2 = !R1
+   * - MRD1, MRD2
+     - 1.12, 0.74
+     - RST = !RB2
+
+Layout
+------
+
+The cell is 16.32 um by 7.56 um on the site ``vultar_dh``. The REF side
+stands in the lower row and the FB side in the upper row, drawn by the same
+procedure of ``layout/pfd.tcl`` mirrored about the middle rail, so both
+sides have the same wiring at the same x positions. The reset chain stands
+at the right end of the lower row, and RST runs to both sides on Metal2.
+
+Liberty form
+------------
+
+Finding R6 of the design review asked which Liberty form sign-off accepts
+for a reset that depends on both registers. We tried it with
+``signoff run tests/cases/pfd_rst_trial.toml --only liberty`` on a Liberty
+file written by hand (``tests/cases/pfd_rst_trial.lib``) before
+characterising the cell.
+
+* Two ff groups ``IQU`` and ``IQD`` with ``clocked_on`` REF and FB, each
+  with ``clear : "RST"``, where ``RST`` is an internal pin with
+  ``function : "IQU & IQD"``, pass the liberty check with no complaint from
+  OpenSTA. Sign-off notes that it cannot check senses and missing arcs for
+  this cell, because no state follows from its Liberty function.
+* ``next_state : "1'b1"`` draws OpenSTA's warning "next_state references
+  unknown port b1", so the Liberty writes ``next_state : "1"``.
+* The logic check needs a known start, which the configuration gives as
+  ``start`` on the slave latches (SU and SD low, SBU and SBD high).
+
+The Liberty therefore holds the ff form with the internal pin. With the
+characterised tables in place, sign-off's liberty check asked for the arcs
+of the clear as well (FB rise to UP fall, REF rise to DN fall), so each
+output has two ``rising_edge`` arcs:
+
+* from its own clock, with rise tables, measured from an empty register,
+* from the other clock, with fall tables, measured with the output set
+  beforehand, where the other output's rise starts the reset.
+
+The energy of each clock's fall is that pin's own ``fall_power``. The
+Verilog model has an ``always`` block per register with ``posedge RST`` as
+its clear, and one specify path per arc. The reset pulse and the pulse
+widths are held by the dead-zone bench below.
+
+Timing and supply current
+-------------------------
+
+The tables and plots come from ``char/char.tcl`` run on the netlist of
+``signoff extract``, with the kit's models of each corner, ideal supplies
+and a straight input ramp whose transition is taken between the kit's 20%
+and 80% thresholds. Delay runs from 50% of the input to 50% of the output.
+max_capacitance is 300 fF, the limit of every MOS-only cell.
+
+.. include:: vultar_pfd_1_char.rst
+
+Dead zone
+---------
+
+``benches/pfd_dead_zone.sp`` loads UP and DN with 300 fF, the cell's
+max_capacitance, and drives REF and FB with 20 ps edges. At zero phase
+error the rows ``pfd_up_level`` and ``pfd_dn_level`` hold each pulse's peak
+above 90% of VDD. With REF leading or lagging FB by 5 ps, the rows
+``pfd_lead`` and ``pfd_lag`` hold the change of UP width less DN width to at
+least half the error. The stretch row ``pfd_dead_zone`` prints the width
+difference at zero error.
+
+.. include:: vultar_pfd_1_dead_zone.rst
+
+Supply noise
+------------
+
+``benches/supply.tcl`` feeds VDD and VSS through 10 ohm each, loads UP and DN
+with 300 fF and runs REF and FB in both orders, so that each output rises
+alone and both fall together, at every input transition of the grid. The
+table gives the worst of them, which the rows ``pfd_ipeak_vdd``,
+``pfd_ipeak_vss`` (6 mA), ``pfd_droop`` and ``pfd_bounce``
+(60 mV) hold. The last columns are the cell's own charge per transition,
+drawn from VDD with 1 fF on UP and DN and ideal supplies.
+
+.. include:: vultar_pfd_1_supply.rst
+
+The window in which both outputs fall starts with the other clock's rise,
+so its charge holds the other output's rise as well as the reset.
+
+Quiescent current
+-----------------
+
+``benches/quiescent_pfd.sp`` reads the supply current 1 ns before the end
+of each held state, at every corner, and the row ``pfd_iq`` holds the
+largest to 1 uA at the fast corner. The reading comes from a transient and
+is not the settled current. On the schematic at the fast corner, the worst
+state read 0.0072 uA when held 20 ns and 0.0037 uA when held 60 ns.
+
+.. include:: vultar_pfd_1_quiescent.rst

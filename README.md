@@ -16,11 +16,18 @@ edge. Neighbouring devices share a ring bar, so the PCell step writes them as
 one cell for each pair of emitter counts. The middle rail is cut over each emitter strip and carried round it on
 Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each gap.
 
-The first cell is `vultar_binv_1`, a full-swing BiCMOS inverter (Q1 emitter
-follower pull-up, Q2 common-emitter pull-down, each with base charge removal,
-and MOS shunts that finish the swing to both rails). Its datasheet is
-`doc/cells/vultar_binv_1.rst`. The other cells, the studies, the routed block
-and the test structures are listed as open items in `signoff/pending`.
+The cells drawn so far:
+
+| Cell | Function | Width (um) | Datasheet |
+|---|---|---|---|
+| `vultar_binv_1` | full-swing BiCMOS inverter (Q1 emitter follower pull-up, Q2 common-emitter pull-down, each with base charge removal, and MOS shunts that finish the swing to both rails) | 18.24 | `doc/cells/vultar_binv_1.rst` |
+| `vultar_tdcdly_1` | TDC delay element, two inverters with matched rise and fall | 2.40 | `doc/cells/vultar_tdcdly_1.rst` |
+| `vultar_dcodly_1` | DCO delay stage, an inverter with a load of 1, 2 and 4 MOS capacitor units switched by D0, D1, D2 | 8.64 | `doc/cells/vultar_dcodly_1.rst` |
+| `vultar_pfd_1` | three-state phase-frequency detector with a delayed reset | 16.32 | `doc/cells/vultar_pfd_1.rst` |
+
+The MOS-only cells keep the middle rail whole. The other cells, the studies,
+the routed block and the test structures are listed as open items in
+`signoff/pending`.
 
 The characteriser (`char/`) runs ngspice on the netlist that `signoff
 extract` writes, with the kit's models of each corner in
@@ -32,7 +39,16 @@ six input transitions from 0.01 to 1.2 ns by seven loads from 1 fF to
 max_capacitance, with one more point on each axis where a delay table bends
 most. max_capacitance of a bipolar cell is the largest load at which every
 npn13G2 stays within 3.5 mA per emitter at every corner with the fastest
-input.
+input, and that of a MOS-only cell is 300 fF.
+
+A clocked cell (`vultar_pfd_1`) is characterised by `char/clocked.tcl`. Each
+run starts with every register empty (`.ic` on its latch nets), sets the
+registers of the side inputs that are high, then raises the clock with the
+transition under test. The Liberty holds an `ff` group per register, cleared
+by the internal pin `RST` (`IQU & IQD`), a `rising_edge` arc from each clock
+and the clock's own energy on its fall. An input that switches no output
+(the code inputs of `vultar_dcodly_1`) gets its capacitance and its own
+energy from a run of its edges in every state of the other inputs.
 
 ## Set-up
 
@@ -84,12 +100,12 @@ and requires a check or one of our tests to fail.
 | Path | Contents |
 |---|---|
 | `tech/` | template constants (`template.tcl`) and the site LEF |
-| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the inverter generator, the PCell script and the Magic log check |
+| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the BiCMOS inverter generator (`binv.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell script and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
-| `char/` | corner table, ngspice runner, characteriser (`char.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
+| `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
 | `lib/` | committed Liberty of the typical and slow corners |
-| `benches/` | ngspice decks that sign-off runs over the corners, and the supply bench (`supply.tcl`), which runs vultar_binv_1 beside sg13g2_buf_8 and sg13g2_buf_16 through 10 ohm supply leads |
+| `benches/` | ngspice decks that sign-off runs over the corners, and the supply bench (`supply.tcl`), which runs each cell through 10 ohm supply leads, and the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16 |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
