@@ -145,4 +145,70 @@ test committed-missing {a cell without rows fails} -body {
     csv_rows $typ_csv vultar_nocell_1 Y A rise
 } -returnCodes error -match glob -result {no rows of vultar_nocell_1 A to Y, rise, in *}
 
+# CLOCK FALL OF VULTAR_PFD_1
+# Sign-off does not simulate the energy of vultar_pfd_1. Its clock's fall
+# switches no output. The Liberty holds the greater of its side states,
+# which is the fall after a clear, when the master sets again. A second run
+# with a stimulus of its own (from the DC point, FB rises, then REF rises
+# and clears both, then REF falls) takes the VDD charge over the fall's
+# window (its ramp and 1 ns) times VDD.
+
+source [file join $root char char.tcl]
+corners::load [file join $root signoff vultar.limits.toml]
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+
+proc clock_fall_energy {} {
+    set netlist [file join $::root build extracted vultar_pfd_1.spice]
+    if {![file exists $netlist]} {
+        error "$netlist is missing (make characterise)"
+    }
+    set ramp [expr {0.01 / 0.6}]
+    set text "* vultar_pfd_1 clock fall, second run\n"
+    append text [corners::models typ_1p20V_25C [spice::kit]]
+    append text ".include $netlist\nXDUT REF FB UP DN VDD VSS vultar_pfd_1\n"
+    append text "VVDD VDD 0 1.2\nVVSS VSS 0 0\nCUP UP 0 1f\nCDN DN 0 1f\n"
+    append text "VFB FB 0 PWL(0 0 0.5n 0 [expr {0.5 + $ramp}]n 1.2)\n"
+    append text "VREF REF 0 PWL(0 0 1n 0 [expr {1.0 + $ramp}]n 1.2 4n 1.2 [expr {4.0 + $ramp}]n 0)\n"
+    append text ".control\nset num_threads=1\ntran 1p 6n 0 5p\nlet idd = -i(vvdd)\n"
+    append text "meas tran charge INTEG idd FROM=4n TO=[expr {4.0 + $ramp + 1.0}]n\n"
+    append text "echo \"fall charge=\$&charge\"\n.endc\n.end\n"
+    set folder [spice::prepare [file join $::root build tests committed clock_fall] $text]
+    set record [lindex [spice::records [spice::run $folder] fall charge] 0]
+    return [expr {[dict get $record charge] * 1.2 * 1e12}]
+}
+
+# Clock's own fall_power of vultar_pfd_1 at the fastest transition, in pJ
+proc liberty_clock_fall {pin} {
+    set text [read_text $::typ_lib]
+    set start [string first "cell (vultar_pfd_1)" $text]
+    set table [string first "fall_power (clock_energy_" $text [string first "pin ($pin)" $text $start]]
+    set values [string first "values (" $text $table]
+    set row [lindex [regexp -inline {"[^"]*"} [string range $text $values end]] 0]
+    return [lindex [split [string trim $row \"] ,] 0]
+}
+
+test clock-fall {vultar_pfd_1's clock fall energy in the Liberty agrees with a second run within 15%, and not at twice} -body {
+    set measured [clock_fall_energy]
+    set liberty [liberty_clock_fall REF]
+    list [expr {abs($liberty / $measured - 1.0) <= 0.15}] [expr {abs(2.0 * $liberty / $measured - 1.0) <= 0.15}]
+} -result {1 0}
+
+# The code inputs of vultar_dcodly_1 gate 1, 2 and 4 equal switches, so
+# their capacitances stand as 1 : 2 : 4 less the wiring each one shares.
+test code-capacitance {the code inputs' capacitances stand as 1 : 2 : 4 within 15%} -body {
+    set text [read_text $typ_lib]
+    set start [string first "cell (vultar_dcodly_1)" $text]
+    set values {}
+    foreach pin {D0 D1 D2} {
+        set at [string first "pin ($pin)" $text $start]
+        regexp {capacitance : ([0-9.e-]+);} [string range $text $at end] all value
+        lappend values $value
+    }
+    lassign $values d0 d1 d2
+    list [expr {abs($d1 / $d0 / 2.0 - 1.0) <= 0.15}] [expr {abs($d2 / $d0 / 4.0 - 1.0) <= 0.15}] \
+        [expr {abs($d2 / $d1 / 2.0 - 1.0) <= 0.15}]
+} -result {1 1 1}
+
 cleanupTests
