@@ -16,10 +16,10 @@ one unit at every step of the code.
 An NMOS switch passes a high level only up to VDD less its threshold. On a
 rising Y the switched capacitors charge while Y is still low, so they slow
 the rise by the full unit. On a falling Y they hold some 0.7 V and the
-switch conducts only once Y is below that, after its 50% point. With the
-driving stage at the code 000, the fall delay of Y moved by only 0.2 ps per
-step on the extracted netlist at the typical corner, against 6.5 to 9 ps for
-the rise. In a ring every stage carries the same code, so each input edge
+switch conducts only once Y is below that, after its 50% point. In a
+scratch run of the extracted netlist on 2026-12-19 (typical corner, driving
+stage at the code 000), the fall delay of Y moved by only 0.2 ps per step,
+against 6.5 to 9 ps for the rise. In a ring every stage carries the same code, so each input edge
 is slowed too, and the fall gains some 3 ps per step (table below). The
 tuning of the ring's period comes mostly from the rise of each stage.
 
@@ -74,6 +74,13 @@ NMOS row and its capacitor in the upper NMOS row, joined by the capacitor's
 gate poly under the middle rail. The inverter stands to the right of the
 units. The layout comes from ``layout/mos.tcl``.
 
+The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the
+three corners pass in ``signoff run signoff/vultar.toml`` of 2026-12-19
+(SIGNOFF OPEN, for rows of cells not drawn yet), and ``tests/stack.test``
+passes the cell stacked on itself in every flip. That run reports 65.32 um2 of area and 9.77 fF of extracted
+wiring.
+
 Characterisation
 ----------------
 
@@ -125,8 +132,8 @@ Quiescent current
 of each held state, at every corner, and the row ``dcodly_iq`` holds the
 largest to 1 uA at the fast corner. The reading comes from a transient and
 is not the settled current, because a switched capacitor still charges
-through its switch after 19 ns. On the schematic at the fast corner, A low
-with the code 100 read 0.030 uA in the transient against 0.0008 uA at the
-DC operating point.
+through its switch after 19 ns. In a scratch run of the schematic on
+2026-12-19 (fast corner), A low with the code 100 read 0.030 uA in the
+transient against 0.0008 uA at the DC operating point.
 
 .. include:: vultar_dcodly_1_quiescent.rst

@@ -104,6 +104,13 @@ procedure of ``layout/pfd.tcl`` mirrored about the middle rail, so both
 sides have the same wiring at the same x positions. The reset chain stands
 at the right end of the lower row, and RST runs to both sides on Metal2.
 
+The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
+sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the
+three corners pass in ``signoff run signoff/vultar.toml`` of 2026-12-19
+(SIGNOFF OPEN, for rows of cells not drawn yet), and ``tests/stack.test``
+passes the cell stacked on itself in every flip. That run reports 123.38 um2 of area and 24.33 fF of extracted
+wiring.
+
 Liberty form
 ------------
 
@@ -183,7 +190,8 @@ Quiescent current
 ``benches/quiescent_pfd.sp`` reads the supply current 1 ns before the end
 of each held state, at every corner, and the row ``pfd_iq`` holds the
 largest to 1 uA at the fast corner. The reading comes from a transient and
-is not the settled current. On the schematic at the fast corner, the worst
-state read 0.0072 uA when held 20 ns and 0.0037 uA when held 60 ns.
+is not the settled current. In scratch runs of the schematic on 2026-12-19
+(fast corner), the worst state read 0.0072 uA when held 20 ns and
+0.0037 uA when held 60 ns.
 
 .. include:: vultar_pfd_1_quiescent.rst
