@@ -90,23 +90,29 @@ proc supply::connections {cell ports input output {others {}}} {
 }
 
 # STIMULUS
-# One rising and one falling input edge at each transition, in the order of the
-# grid. A ramp from 0 to VDD takes T / 0.6, so 20% to 80% takes T.
+# Windows of input edges, the pin and edge pairs of `order` at each transition
+# in the order of the grid. A ramp from 0 to VDD takes T / 0.6, so 20% to
+# 80% takes T.
 
-proc supply::schedule {transitions load {rate 8.0}} {
+proc supply::windows {transitions order load rate} {
     variable start
     set hold [hold $load $rate]
     set time $start
-    set edges {}
+    set windows {}
     foreach transition $transitions {
         set ramp [expr {$transition / 0.6}]
-        foreach edge {rise fall} {
+        foreach {pin edge} $order {
             set end [expr {$time + $ramp + $hold}]
-            lappend edges [dict create transition $transition edge $edge begin $time ramp $ramp end $end]
+            lappend windows [dict create pin $pin transition $transition edge $edge begin $time ramp $ramp end $end]
             set time $end
         }
     }
-    return $edges
+    return $windows
+}
+
+# One rising and one falling edge of the driven input at each transition
+proc supply::schedule {transitions load {rate 8.0}} {
+    return [windows $transitions {a rise a fall} $load $rate]
 }
 
 proc supply::ns {value} {
@@ -507,19 +513,7 @@ proc supply::clocked_states {clocks windows} {
 }
 
 proc supply::clocked_schedule {clocks transitions load {rate 8.0}} {
-    variable start
-    set hold [hold $load $rate]
-    set time $start
-    set windows {}
-    foreach transition $transitions {
-        set ramp [expr {$transition / 0.6}]
-        foreach {pin edge} [clocked_order $clocks] {
-            set end [expr {$time + $ramp + $hold}]
-            lappend windows [dict create pin $pin transition $transition edge $edge begin $time ramp $ramp end $end]
-            set time $end
-        }
-    }
-    return $windows
+    return [windows $transitions [clocked_order $clocks] $load $rate]
 }
 
 proc supply::clocked_wave {pin windows vdd} {
