@@ -123,8 +123,8 @@ characterising the cell.
 * Two ff groups ``IQU`` and ``IQD`` with ``clocked_on`` REF and FB, each
   with ``clear : "RST"``, where ``RST`` is an internal pin with
   ``function : "IQU & IQD"``, pass the liberty check with no complaint from
-  OpenSTA. Sign-off notes that it cannot check senses and missing arcs for
-  this cell, because no state follows from its Liberty function.
+  OpenSTA. On the trial file sign-off noted that it could not check senses
+  and missing arcs, because no state followed from the Liberty function.
 * ``next_state : "1'b1"`` draws OpenSTA's warning "next_state references
   unknown port b1", so the Liberty writes ``next_state : "1"``.
 * The logic check needs a known start, which the configuration gives as
@@ -139,10 +139,13 @@ output has two ``rising_edge`` arcs:
 * from the other clock, with fall tables, measured with the output set
   beforehand, where the other output's rise starts the reset.
 
-The energy of each clock's fall is that pin's own ``fall_power``. The
-Verilog model has an ``always`` block per register with ``posedge RST`` as
-its clear, and one specify path per arc. The reset pulse and the pulse
-widths are held by the dead-zone bench below.
+A clear arc is measured with the other output at the least load, 1 fF. A
+heavier load there delays the reset, because the NAND2 waits for both
+outputs, and the tables do not hold that. The energy of each clock's fall is
+that pin's own ``fall_power``. The Verilog model has an ``always`` block
+per register with ``posedge RST`` as its clear, and one specify path per
+arc. The reset pulse and the pulse widths are held by the dead-zone bench
+below.
 
 Timing and supply current
 -------------------------
