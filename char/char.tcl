@@ -389,6 +389,15 @@ proc char::timing_deck {setup related side transition loads} {
     return [list $text [dict create t1 $t1 t2 $t2 ramp $ramp hold $hold]]
 }
 
+# Lines that set the sources named PREFIX_PIN to one state of the pins
+proc char::alter_state {prefix pins state vdd} {
+    set text ""
+    foreach pin $pins level $state {
+        append text "alter ${prefix}_[string tolower $pin] = [number [expr {$level * $vdd}]]\n"
+    }
+    return $text
+}
+
 proc char::leakage_deck {setup} {
     dict with setup {}
     set text [deck_head $setup "$cell leakage at $corner"]
@@ -398,9 +407,7 @@ proc char::leakage_deck {setup} {
     append text ".control\nset num_threads=1\n"
     set index 0
     foreach state [states $inputs] {
-        foreach pin $inputs level $state {
-            append text "alter vin_[string tolower $pin] = [number [expr {$level * $vdd}]]\n"
-        }
+        append text [alter_state vin $inputs $state $vdd]
         set fields [list state=$index {idd=$&idd}]
         foreach pin $outputs {
             lappend fields "out_[string tolower $pin]=\$&v([string tolower $pin])"

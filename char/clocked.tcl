@@ -449,9 +449,7 @@ proc char::still_deck {setup pin} {
     append text ".option abstol=1.2e-9\n.control\nset num_threads=1\n"
     set index 0
     foreach state [states $others] {
-        foreach other $others level $state {
-            append text "alter vside_[string tolower $other] = [number [expr {$level * $vdd}]]\n"
-        }
+        append text [alter_state vside $others $state $vdd]
         append text "tran 1p [number $stop]n 0 1p\nlet idd = -i(vvdd)\nlet iin = -i(vin)\n"
         set fields [list state=$index]
         foreach edge {1 2} from [list $t1 $t2] to [list $t2 $stop] {

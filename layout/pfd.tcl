@@ -188,6 +188,13 @@ proc vultar::pfd_inverter {x_out x_gate x_supply length nwidth pwidth} {
 
 # ONE SIDE: clock inverter, master latch, slave latch, output driver
 
+# Device widths and the two wire heights between the rows, as
+# {n_narrow n_wide p_narrow p_wide y_low y_high}
+proc vultar::pfd_widths {} {
+    variable pfd
+    return [list $pfd(n_narrow) $pfd(n_wide) $pfd(p_narrow) $pfd(p_wide) $pfd(y_low) $pfd(y_high)]
+}
+
 # Draws the side in the lower row (flip 0) or mirrored in the upper row
 # (flip 1); x_reset is where the reset line meets the spine.
 proc vultar::pfd_side {flip x_reset} {
@@ -196,12 +203,7 @@ proc vultar::pfd_side {flip x_reset} {
     variable T
     set pfd_flip $flip
     set l 0.13
-    set nn $pfd(n_narrow)
-    set nw $pfd(n_wide)
-    set pn $pfd(p_narrow)
-    set pw $pfd(p_wide)
-    set lo $pfd(y_low)
-    set hi $pfd(y_high)
+    lassign [pfd_widths] nn nw pn pw lo hi
 
     set columns [pfd_columns]
     dict with columns {}
@@ -367,12 +369,7 @@ proc vultar::pfd_reset {x_start} {
     set pfd_flip 0
     set l 0.13
     set long 0.30
-    set nn $pfd(n_narrow)
-    set nw $pfd(n_wide)
-    set pn $pfd(p_narrow)
-    set pw $pfd(p_wide)
-    set lo $pfd(y_low)
-    set hi $pfd(y_high)
+    lassign [pfd_widths] nn nw pn pw lo hi
 
     set r0  $x_start
     set r05 [expr {$r0 + 0.415}]

@@ -304,9 +304,7 @@ proc char_figures::table_text {cell corners levels levels_path} {
         lassign $entry pin corner low high reduced
         list $pin $corner $low $high $reduced
     }]
-    set how [expr {[dict get $grid arc] ne "" && [lindex [dict get $grid arc] 0] ne [lindex [dict get $grid arc] 1]
-        ? "with each register empty and set (transient runs)" : "in each input state (DC)"}]
-    append text [list_table "Settled output levels of $cell $how, from [shown $levels_path]" \
+    append text [list_table "Settled output levels of $cell at each corner, from [shown $levels_path]" \
         {Pin Corner "Low (V)" "High (V)" "Reduced swing"} $rows]
 
     set plotted [middle_transition $transitions]

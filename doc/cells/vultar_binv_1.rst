@@ -116,6 +116,7 @@ and 80% thresholds. Delay runs from 50% of the input to 50% of the output.
 max_capacitance is the largest load at which each npn13G2 stays within its
 3.5 mA collector rating with the fastest input at every corner, the fast one
 included, although only the typical and slow corners have tables.
+The settled output levels come from DC runs of each input state.
 
 .. include:: vultar_binv_1_char.rst
 

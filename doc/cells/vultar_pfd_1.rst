@@ -155,6 +155,8 @@ The tables and plots come from ``char/char.tcl`` run on the netlist of
 and a straight input ramp whose transition is taken between the kit's 20%
 and 80% thresholds. Delay runs from 50% of the input to 50% of the output.
 max_capacitance is 300 fF, the limit of every MOS-only cell.
+The settled output levels come from transient runs with each register
+empty and with each set.
 
 .. include:: vultar_pfd_1_char.rst
 
