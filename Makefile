@@ -9,7 +9,8 @@ TCLSH    ?= tclsh
 CELLS    := vultar_binv_1 vultar_tdcdly_1 vultar_dcodly_1 vultar_pfd_1
 GDS      := $(CELLS:%=build/gds/%.gds)
 NPN      := $(foreach up,1 2,$(foreach down,1 2,build/npn/npn13G2_nx$(up)_$(down).gds))
-LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/mos.tcl layout/pfd.tcl layout/run.tcl layout/magic_log.tcl
+RPPD     := build/npn/rppd_w1p80_l0p50.gds
+LAYOUT   := tech/template.tcl layout/vultar.tcl layout/binv.tcl layout/binv_params.tcl layout/mos.tcl layout/pfd.tcl layout/run.tcl layout/magic_log.tcl
 comma    := ,
 
 CORNERS  := typ_1p20V_25C slow_1p08V_125C
@@ -33,9 +34,15 @@ build/npn/npn13G2_nx%.gds: layout/npn13g2.py tech/template.tcl
 	@mkdir -p $(@D) build/tmp/npn_$*
 	TMPDIR=$(abspath build/tmp/npn_$*) $(KLAYOUT) -rd nx=$(subst _,$(comma),$*) -rd out=$@ -r layout/npn13g2.py
 
+# rppd resistor named by its w and l in um (rppd_w1p80_l0p50)
+build/npn/rppd_w%.gds: layout/rppd.py
+	@mkdir -p $(@D) build/tmp/rppd_w$*
+	TMPDIR=$(abspath build/tmp/rppd_w$*) $(KLAYOUT) -rd w=$(word 1,$(subst p,.,$(subst _l, ,$*))) \
+	    -rd l=$(word 2,$(subst p,.,$(subst _l, ,$*))) -rd out=$@ -r layout/rppd.py
+
 # CELL LAYOUTS
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(NPN)
+build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT) $(NPN) $(RPPD)
 	@mkdir -p $(@D) build/logs
 	@rm -f $@
 	@$(MAGIC) layout/run.tcl cells/$*/$*.tcl </dev/null >build/logs/$*.magic.log 2>&1 \
@@ -90,6 +97,12 @@ DATASHEET_vultar_pfd_1 := -pin UP
 .PHONY: datasheets
 datasheets: characterise
 	@set -e; $(foreach cell,$(CELLS),$(TCLSH) doc/cells/char_figures.tcl $(DATASHEET_$(cell)) $(cell) doc/cells $(SUPPLY) build/reports/levels.csv;)
+
+# Collector current against load and drive beside the kit's buffers, on the
+# extracted netlist. The supply column is read from the supply table.
+.PHONY: drive
+drive: build/extracted/vultar_binv_1.spice doc/cells/drive.tcl doc/cells/char_figures.tcl $(CHAR) doc/cells/vultar_binv_1_supply.rst
+	$(TCLSH) doc/cells/drive.tcl -target drive $< doc/cells
 
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise

@@ -8,17 +8,17 @@ VVSS VSS 0 0
 VA A 0 PULSE(0 {vdd} 1n {tedge} {tedge} 2n 4n)
 CL Y 0 {load}
 
-.save v(a) v(y) v(vdd) v(xdut.b1) v(xdut.b2) @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic]
+.save v(a) v(y) v(vdd) v(xdut.b1) v(xdut.e1) v(xdut.b2) v(xdut.e2) @q.xdut.xq1.qnpn13g2[ic] @q.xdut.xq2.qnpn13g2[ic]
 .tran 2p 5n
 
 .control
 run
 let ic1 = @q.xdut.xq1.qnpn13g2[ic]
 let ic2 = @q.xdut.xq2.qnpn13g2[ic]
-let vce1 = v(vdd) - v(y)
-let vce2 = v(y)
-let veb1 = v(y) - v(xdut.b1)
-let veb2 = -v(xdut.b2)
+let vce1 = v(vdd) - v(xdut.e1)
+let vce2 = v(y) - v(xdut.e2)
+let veb1 = v(xdut.e1) - v(xdut.b1)
+let veb2 = v(xdut.e2) - v(xdut.b2)
 
 * Q2 CARRIES THE FALL OF Y, Q1 THE RISE
 meas tran q2_end WHEN ic2=10u FALL=LAST FROM=1n TO=3n

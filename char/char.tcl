@@ -10,7 +10,7 @@ namespace eval char {
     variable least_load 0.001           ;# pF
     variable load_count 7
     variable cmos_max_capacitance 0.3
-    variable search_ceiling 4.0         ;# pF, largest load the max_capacitance search tries
+    variable search_ceiling 2.0         ;# pF, largest load the max_capacitance search tries, the sizing study's greatest
     variable search_steps 7             ;# halvings of the bracket, in log load
     variable npn_rating_ma 3.5          ;# per emitter, process specification section 3.1
     variable reduced_share 0.1          ;# of VDD, short of a rail

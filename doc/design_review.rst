@@ -17,7 +17,9 @@ thread per run, and give the results in the second table. The two that
 concern parts not built yet were not simulated.
 
 Two findings of the later review of the architecture, R20 and R21, concern
-the supply bench, which is now built, and stand in the first table too.
+the supply bench, which is now built, and stand in the first table too. So
+do R13, R14, R18, R19 and R22, which the emitter resistors, the internal drive
+of the output stage and the generator's edge rules answer.
 
 The coverage column reflects the pending list and the sign-off run of
 2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
@@ -172,6 +174,35 @@ Findings of the plan review and the first cell
      - Sign-off's drc on every bipolar cell. The template places the bridge
        at y = 4.565 um, and vultar_binv_1 had no violation in the kit's DRC
        in the last report read.
+   * - R13
+     - vultar_binv_1 passed the 3.5 mA rating at 85 fF (fast corner, 10 ps
+       input) and at about 280 fF (typical corner, 50 ps input). With Y held
+       high Q2 drew 11.7 mA on 75 uA of base current, so the rated load was
+       85 fF, below any load where a bipolar driver could beat CMOS.
+     - high
+     - Each npn13G2 has an rppd emitter resistor from the kit's PCell, so
+       that its collector current cannot pass (VB - VBE) / RE at any load.
+       A bench holds Y at the opposite rail, and every bipolar cell's
+       max_capacitance is at least 1 pF.
+     - Spec rows ``binv_q1_held`` and ``binv_q2_held`` (``benches/binv_held.sp``,
+       fast corner), ``binv_q1_ic`` and ``binv_q2_ic`` at max_capacitance on
+       the supply bench at every corner, and ``binv_max_capacitance``, which
+       reads the characterised max_capacitance. ``tests/benches.test``
+       compares the held current with (VB - VBE) / RE from the kit's rppd
+       model and fails with RE doubled or halved.
+   * - R14
+     - Q1 stops conducting near Y = 0.5 V, so the rise through 50% is
+       carried by MP3, which was 1.12 um wide. At 1 pF the rise took 1.2 ns
+       against 0.23 ns for sg13g2_buf_16 (typical corner, extracted
+       netlists, 50 ps input).
+     - high
+     - MP3 and MN3 are parameters of the generator of their own, folded into
+       fingers, and variables of the sizing study. vultar_binv_1 is drawn
+       with MP3 at 6 um and MN3 at 3 um as a first size.
+     - ``doc/cells/drive.tcl`` (``make drive``), which runs vultar_binv_1,
+       sg13g2_buf_8 and sg13g2_buf_16 on one bench at 300 fF and 1 pF for
+       the datasheet. The final sizes wait for the sizing study
+       (``project:study:sizing``, pending).
    * - R15
      - Two vultar_binv_1 in one column, the upper one mirrored about their
        shared VSS rail, as OpenROAD's alternating vultar_dh rows place them.
@@ -203,10 +234,13 @@ Findings of the plan review and the first cell
        because Magic reported the overlap of two read-only cells as a CIF
        error.
      - The ``magic-*`` tests in ``tests/layout.test`` (the truncated GDS and
-       the nokit kit through ``make views`` on a copy, the gate length and
-       width cases, and the log check itself), each of which must fail and
-       leave no GDS or LEF, and ``binv-nx-up-two`` and ``binv-nx-down-two``,
-       which require clean Nx = 2 layouts.
+       the nokit kit through ``make views`` on a copy, a Metal1 sliver drawn
+       by a test script, and the log check itself), each of which must fail
+       and leave no GDS or LEF. The generator now refuses what Magic's DRC
+       would refuse, and ``tests/generator.test`` builds a fixed list of
+       corner cases (every width at 0.30 um and at 8 um, Nx = 4 on either
+       device or both, long gates), each clean in Magic's DRC and, stacked on
+       itself in three flips, in the kit's KLayout deck.
    * - R17
      - A LEF writer that blocked the whole middle rail passed the LEF
        stand-in test. A bench with the sign of the reverse VEB flipped passed
@@ -220,6 +254,29 @@ Findings of the plan review and the first cell
        ``tests/benches.test``, which compares each figure of the swing bench
        with a hand calculation. Each break is kept under ``tests/faults/`` as
        a planted fault that must fail.
+   * - R18
+     - An emitter resistor of 93 ohm at Nx = 1, with Q1's base at VDD and Y
+       held at 0 V at the fast corner. The rppd is 6.5% lower there and the
+       npn13G2 model heats itself with a time constant of about 5 ns, so Q1
+       settled at 3.72 mA.
+     - high
+     - RE is sized on the held bench at the fast corner with self-heating
+       and the resistor's fast value. vultar_binv_1 uses an rppd of 1.8 um
+       by 0.5 um, about 104 ohm at the fast corner, and the bench holds each
+       state for 50 ns.
+     - Spec rows ``binv_q1_held`` and ``binv_q2_held`` at the fast corner.
+   * - R19
+     - A 10 ps input with 1 fF on Y at the fast corner lifted the extracted
+       vultar_binv_1's Vce to 1.405 V on both bipolars, past the least BVceo
+       of 1.4 V, because A coupled into Y through MP3 and MN3. A wider MP3
+       made it worse (1.68 V at 11.2 um on the schematic).
+     - high
+     - A drives only the input inverter. The output stage, MP3 and MN3
+       included, is driven from AB, an inverter behind AN, so the edge that
+       reaches Y is set inside the cell whatever the input transition.
+     - Spec rows ``binv_q1_vce_edge``, ``binv_q2_vce_edge``,
+       ``binv_q1_veb_edge`` and ``binv_q2_veb_edge`` (``benches/binv_edge.sp``),
+       the fastest Liberty input into 1 fF and into 2 pF at the fast corner.
    * - R20
      - sg13g2_buf_16 draws 6.27 mA at 1 pF with a 10 ps input at the fast
        corner, so a comparison that holds only the vultar cell to 6 mA leans
@@ -244,6 +301,19 @@ Findings of the plan review and the first cell
        ``tests/supply.test`` runs it at the typical corner, 10 ps and 85 fF,
        where the two agree within 15%, and with the bench's load doubled,
        where the comparison fails.
+   * - R22
+     - A two-device cell with its rings 0.4 um from each side edge, beside
+       sg13g2_slgcp_1, whose NWell reaches 0.30 um past its edge. That NWell
+       lands 1.00 um from the TRANS marker against the 1.21 um of rule
+       npnG2.d.
+     - medium
+     - The generator refuses a layout whose npn13G2 ring comes within
+       0.61 um of a side edge, and ``library.abuts`` names sg13g2_slgcp_1,
+       sg13g2_dlhq_1 and sg13g2_o21ai_1, the kit cells with the widest NWell
+       overhang. The same neighbours draw pSD 0.16 um past their edge, so
+       every PMOS diffusion of the generator keeps 0.70 um from a side edge,
+       and vultar_tdcdly_1's first inverter moved 0.02 um in.
+     - Sign-off's abutment check with those neighbours.
 
 Cases of the second review of the plan
 --------------------------------------
@@ -299,12 +369,10 @@ loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
        ``study/review/case2_schematic.sp`` (fast) and
        ``study/review/case2_clamp.sp`` (typ and fast).
      - holds for the current design
-     - ``binv_q1_ic`` and ``binv_q2_ic`` on the supply bench, which pass at
-       the max_capacitance of 76.1 fF that ``char/char.tcl`` finds over
-       every corner and input transition of the grid (a slower input drives
-       Q2 harder than a 10 ps one at the fast corner). No base current limit
-       and no row for a least max_capacitance exist yet
-       (``project:review:binv_base_current``, pending).
+     - The emitter resistors of R13 and R18 now bound the current at any
+       load. ``binv_q1_held`` and ``binv_q2_held`` hold it with Y at the
+       opposite rail, ``binv_q1_ic`` and ``binv_q2_ic`` at max_capacitance,
+       and ``binv_max_capacitance`` keeps max_capacitance at 1 pF or more.
    * - Case 3. The decap rule C = Q / 15 mV asks for more area than the
        cell has.
      - At typ with Y unloaded and a 10 ps input, the cell draws 25.9 fC from

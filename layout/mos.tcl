@@ -171,17 +171,14 @@ proc vultar::inverter_check {params} {
     if {$half ni {low high}} {
         error "vultar::inverter: half = $half must be low or high"
     }
-    if {![string is integer -strict $nf] || $nf < 1 || $nf > 2} {
-        error "vultar::inverter: nf = $nf is outside 1..2"
+    if {![string is integer -strict $nf] || $nf < 1 || $nf > 32} {
+        error "vultar::inverter: nf = $nf is outside 1..32"
     }
     if {$first ni {source output}} {
         error "vultar::inverter: first = $first must be source or output"
     }
     if {$input ni {left right above none}} {
         error "vultar::inverter: input = $input must be left, right, above or none"
-    }
-    if {$nf == 2 && $first ne "source"} {
-        error "vultar::inverter: nf = 2 needs first = source, so that one output contact serves both fingers"
     }
     set last_source [expr {($first eq "source") == ($nf % 2 == 0)}]
     if {$input eq "left" && $first ne "source"} {
@@ -258,6 +255,9 @@ proc vultar::inverter {args} {
     }
     foreach output $outputs {
         wire m1 0.16 $output $n_end $output $p_end
+    }
+    if {[llength $outputs] > 1} {
+        wire m1 0.16 [lindex $outputs 0] [mos_y $half $mos_row(y_between)] [lindex $outputs end] [mos_y $half $mos_row(y_between)]
     }
 
     # Gate contact between the rows

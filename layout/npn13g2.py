@@ -31,8 +31,8 @@ for word in globals().get("nx", "").split(","):
     except ValueError:
         fail("nx must be whole numbers separated by commas")
 for count in counts:
-    if count not in (1, 2):
-        fail(f"nx = {count} is outside 1..2")
+    if count not in range(1, 5):
+        fail(f"nx = {count} is outside 1..4")
 out = globals().get("out", "")
 if not out:
     fail("no output file given (-rd out=...)")

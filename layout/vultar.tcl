@@ -204,19 +204,49 @@ proc vultar::npn {counts x y} {
     if {![file exists $gds]} {
         error "vultar::npn: $gds is missing; run layout/npn13g2.py with nx = [join $counts ,] first"
     }
+    place_readonly $name $gds $x $y
+}
+
+# Reads a PCell GDS once, keeping its layers, and places its cell at (x, y)
+proc vultar::place_readonly {name gds x y} {
     set here [cellname list self]
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         gds readonly true
         gds rescale false
         gds read $gds
         if {[lsearch -exact [cellname list allcells] $name] < 0} {
-            error "vultar::npn: $gds holds no cell $name"
+            error "vultar: $gds holds no cell $name"
         }
         load $here
     }
     box 0 0 0 0
     getcell $name child 0 0 parent [fmt $x] [fmt $y]
     select clear
+}
+
+# Name of the rppd cell that layout/rppd.py writes for w and l in um
+proc vultar::rppd_name {w l} {
+    set words {}
+    foreach value [list $w $l] {
+        set text [format %.3f $value]
+        if {[string index $text end] eq "0"} {
+            set text [string range $text 0 end-1]
+        }
+        lappend words [string map {. p} $text]
+    }
+    return rppd_w[lindex $words 0]_l[lindex $words 1]
+}
+
+# Reads the kit's rppd PCell GDS for w and l, unrotated, with its body's
+# lower left corner at (x, y)
+proc vultar::rppd {w l x y} {
+    variable root
+    set name [rppd_name $w $l]
+    set gds [file join $root build npn $name.gds]
+    if {![file exists $gds]} {
+        error "vultar::rppd: $gds is missing; run make build/npn/$name.gds first"
+    }
+    place_readonly $name $gds $x $y
 }
 
 # The middle rail is cut over the emitter strips of a device at x with nx emitters

@@ -17,6 +17,8 @@ set kit [spice::kit]
 set quiescent_figures {iq_low_ua iq_high_ua}
 set swing_figures {q2_end q1_end q2_bottom_v q1_top_v q1_ic_peak q2_ic_peak q1_ic_ma q2_ic_ma
     q1_vce_max_v q2_vce_max_v q1_veb_rev_v q2_veb_rev_v}
+set edge_figures {q1_vce_max_v q2_vce_max_v q1_veb_rev_v q2_veb_rev_v}
+set held_figures {q1_held_ma q2_held_ma q1_base_v q1_vbe_v q2_base_v q2_vbe_v}
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 # RUNNER
@@ -89,6 +91,21 @@ proc near {figures figure expected tolerance} {
     return "$figure = $value, not $expected"
 }
 
+# Reads a log as it is, then without its last figure, then with that figure
+# unreadable in three ways; 1 where the read failed, and the message for the
+# missing figure
+proc garbled {name log figures} {
+    set figure [lindex $figures end]
+    set results [list [catch {bench_figures $name $log $figures}]]
+    regsub -line "^$figure\\s*=.*\$" $log {} missing
+    lappend results [catch {bench_figures $name $missing $figures} message] $message
+    foreach value {nan 1.2.3 {}} {
+        regsub -line "^($figure\\s*=\\s*)\\S*" $log "\\1$value" unreadable
+        lappend results [catch {bench_figures $name $unreadable $figures}]
+    }
+    return $results
+}
+
 proc swing_stub {name} {
     return [run_bench $name binv_swing.sp {tests/cases/swing_stub.sp} {vdd 1.2} $::swing_figures]
 }
@@ -151,8 +168,8 @@ test swing-3 {a cell without Q1 fails} -body {
 } -returnCodes error -match glob -result {bench swing_3 failed*}
 
 # SWING FIGURES ON THE STUB CELL
-# The stub in tests/cases/swing_stub.sp sets Y, B1 and B2 by voltage sources and the
-# emitter currents of Q1 and Q2 by current sources, with BF = 1e6, so IC is the forced current.
+# The stub in tests/cases/swing_stub.sp sets Y, B1, E1, B2 and E2 by voltage sources and
+# the emitter currents of Q1 and Q2 by current sources, with BF = 1e6, so IC is the forced current.
 
 # IE2 falls through 10 uA twice before 3 ns, at 1.55 ns (Y = 0.3 V) and last at
 # 2.45 ns, midway from 20 uA at 2.4 ns to 0 at 2.5 ns, where Y holds 0.05 V.
@@ -175,25 +192,181 @@ test measure-3 {each peak collector current is taken on the edge its own device 
         [near $figures q2_ic_peak 3e-3 3e-6] [near $figures q2_ic_ma 3.0 3e-3]
 } -result {ok ok ok ok}
 
-# Y reaches -0.25 V at 1.2 ns, so VCE of Q1 peaks at 1.2 + 0.25 = 1.45 V, and
-# 1.3 V at 3.3 ns, which is the peak VCE of Q2.
-test measure-4 {the largest VCE is VDD less the lowest Y for Q1 and the highest Y for Q2} -body {
+# Y reaches -0.25 V at 1.2 ns with E1 0.1 V above it, so VCE of Q1 peaks at
+# 1.2 + 0.25 - 0.1 = 1.35 V. Y reaches 1.3 V at 3.3 ns with E2 at 0.05 V, so VCE
+# of Q2 peaks at 1.25 V. Read from Y alone they would be 1.45 V and 1.3 V.
+test measure-4 {the largest VCE is VDD less the lowest E1 for Q1 and the highest Y less E2 for Q2} -body {
     set figures [swing_stub measure_4]
-    list [near $figures q1_vce_max_v 1.45 1e-3] [near $figures q2_vce_max_v 1.3 1e-3]
+    list [near $figures q1_vce_max_v 1.35 1e-3] [near $figures q2_vce_max_v 1.25 1e-3]
 } -result {ok ok}
 
-# B1 - Y is -0.4 V at 2.7 ns, a reverse VEB of 0.4 V, and +0.97 V from 3.1 ns to
-# 3.2 ns, a forward VBE that must not be read as reverse.
-test measure-5 {the reverse VEB of Q1 is Y above B1} -body {
+# At 2.7 ns B1 is 0.4 V below Y and E1 0.1 V above it, a reverse VEB of 0.5 V.
+# From 3.1 ns to 3.2 ns B1 is 0.97 V above E1, a forward VBE that must not be
+# read as reverse.
+test measure-5 {the reverse VEB of Q1 is E1 above B1} -body {
     set figures [swing_stub measure_5]
-    near $figures q1_veb_rev_v 0.4 1e-3
+    near $figures q1_veb_rev_v 0.5 1e-3
 } -result ok
 
-# B2 is 0.9 V from 1.1 ns to 2.6 ns and -0.3 V at 3.3 ns, a reverse VEB of 0.3 V.
-test measure-6 {the reverse VEB of Q2 is the largest depth of B2 below VSS} -body {
+# B2 is 0.9 V from 1.1 ns to 2.6 ns and -0.3 V at 3.3 ns, where E2 is 0.05 V,
+# a reverse VEB of 0.35 V.
+test measure-6 {the reverse VEB of Q2 is the largest height of E2 over B2} -body {
     set figures [swing_stub measure_6]
-    near $figures q2_veb_rev_v 0.3 1e-3
+    near $figures q2_veb_rev_v 0.35 1e-3
 } -result ok
+
+# OVERSHOOT BENCH
+# The stub's waveforms end at 5 ns and hold, so over the longer run of
+# binv_edge.sp the largest values are those of measure-4 to measure-6.
+test edge-1 {the overshoot bench reads VCE and reverse VEB from the emitter nodes} -body {
+    set figures [run_bench edge_1 binv_edge.sp {tests/cases/swing_stub.sp} {vdd 1.2} $edge_figures]
+    list [near $figures q1_vce_max_v 1.35 1e-3] [near $figures q2_vce_max_v 1.25 1e-3] \
+        [near $figures q1_veb_rev_v 0.5 1e-3] [near $figures q2_veb_rev_v 0.35 1e-3]
+} -result {ok ok ok ok}
+
+test edge-2 {a missing or unreadable reverse VEB fails} -body {
+    set log [bench_log edge_2 binv_edge.sp {tests/cases/swing_stub.sp} {vdd 1.2}]
+    garbled edge_2 $log $edge_figures
+} -result {0 1 {bench edge_2: figure q2_veb_rev_v is missing} 1 1 1}
+
+# HELD OUTPUT ON THE STUB CELL
+# The stub in tests/cases/held_stub.sp forces each collector current to peak
+# at stub_q1 or stub_q2 in its own window, and to twice that in the other
+# window. At the end of Q1's window B1 is 1.3 V and E1 0.35 V (VBE 0.95 V),
+# and at the end of Q2's window B2 is 1.25 V and E2 0.31 V (VBE 0.94 V).
+proc held_stub {name q1 q2} {
+    set params [list vdd 1.32 stub_q1 $q1 stub_q2 $q2]
+    return [run_bench $name binv_held.sp {tests/cases/held_stub.sp} $params $::held_figures]
+}
+
+test held-1 {Q1 just past 3.5 mA and Q2 just under are each read in their own window} -body {
+    set figures [held_stub held_1 3.51m 3.49m]
+    list [near $figures q1_held_ma 3.51 1e-3] [near $figures q2_held_ma 3.49 1e-3] \
+        [expr {[dict get $figures q1_held_ma] > 3.5}] [expr {[dict get $figures q2_held_ma] < 3.5}]
+} -result {ok ok 1 1}
+
+test held-2 {Q2 just past 3.5 mA and Q1 just under are each read in their own window} -body {
+    set figures [held_stub held_2 3.49m 3.51m]
+    list [near $figures q1_held_ma 3.49 1e-3] [near $figures q2_held_ma 3.51 1e-3] \
+        [expr {[dict get $figures q1_held_ma] < 3.5}] [expr {[dict get $figures q2_held_ma] > 3.5}]
+} -result {ok ok 1 1}
+
+test held-3 {base and VBE of each device are read at the end of its own window} -body {
+    set figures [held_stub held_3 1m 1m]
+    list [near $figures q1_base_v 1.3 1e-3] [near $figures q1_vbe_v 0.95 1e-3] \
+        [near $figures q2_base_v 1.25 1e-3] [near $figures q2_vbe_v 0.94 1e-3]
+} -result {ok ok ok ok}
+
+test held-4 {a missing or unreadable held current fails} -body {
+    set log [bench_log held_4 binv_held.sp {tests/cases/held_stub.sp} {vdd 1.32 stub_q1 1m stub_q2 1m}]
+    list [garbled held_4 $log {q2_held_ma q1_held_ma}] [garbled held_4 $log {q1_held_ma q2_held_ma}]
+} -result {{0 1 {bench held_4: figure q1_held_ma is missing} 1 1 1} {0 1 {bench held_4: figure q2_held_ma is missing} 1 1 1}}
+
+# HELD OUTPUT, HAND CALCULATION
+# With Y held, the whole emitter current flows in RE to a node at 0 V (Y for
+# Q1, VSS for Q2), so IC = (VB - VBE) / RE, less a base current of under 1%.
+# RE is the kit's rppd formula, rsh l / (w + 0.006 um) + 2 x 35e-6 ohm m / w,
+# with rsh_rppd of res_bcs: 234 x 0.5 / 1.806 + 70 / 1.8 = 103.7 ohm. It
+# leaves out the model's tc1 and tc2 of the sheet and tc1rc of the ends, which
+# raise the model's value to 105.3 ohm at -40 C.
+proc sheet_resistance {kit section} {
+    set path [file join $kit libs.tech ngspice models cornerRES.lib]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".lib" && [llength $words] == 2} {
+            set inside [expr {[lindex $words 1] eq $section}]
+        } elseif {$inside && [regexp {^\.param\s+rsh_rppd\s*=\s*(\S+)} [join $words] all value]} {
+            return $value
+        }
+    }
+    error "no rsh_rppd in section $section of $path"
+}
+
+proc rppd_ohm {rsh width length} {
+    return [expr {$rsh * $length / ($width + 0.006e-6) + 2 * 35e-6 / $width}]
+}
+
+# 1 where the held current of the device is within 15% of the hand value
+proc held_agrees {figures device resistance} {
+    set hand [expr {1e3 * ([dict get $figures ${device}_base_v] - [dict get $figures ${device}_vbe_v]) / $resistance}]
+    return [expr {abs([dict get $figures ${device}_held_ma] / $hand - 1) <= 0.15}]
+}
+
+set held_schematic {}
+proc held_schematic {} {
+    global held_schematic kit
+    if {$held_schematic eq ""} {
+        set corner fast_1p32V_m40C
+        set held_schematic [run_bench held_schematic binv_held.sp {cells/vultar_binv_1/vultar_binv_1.spice} \
+            [list vdd [corners::get $corner vdd]] $::held_figures [corners::models $corner $kit]]
+    }
+    return $held_schematic
+}
+
+set emitter_resistance [rppd_ohm [sheet_resistance $kit res_bcs] 1.8e-6 0.5e-6]
+
+test held-5 {each held current agrees with (VB - VBE) / RE within 15% at the fast corner} -body {
+    set figures [held_schematic]
+    list [held_agrees $figures q1 $emitter_resistance] [held_agrees $figures q2 $emitter_resistance]
+} -result {1 1}
+
+test held-6 {the hand calculation fails with RE doubled or halved} -body {
+    set figures [held_schematic]
+    lmap resistance [list [expr {2 * $emitter_resistance}] [expr {$emitter_resistance / 2}]] {
+        list [held_agrees $figures q1 $resistance] [held_agrees $figures q2 $resistance]
+    }
+} -result {{0 0} {0 0}}
+
+# MAX_CAPACITANCE SCRIPT
+# Exit code, standard output and standard error of benches/max_capacitance.tcl
+# on a result in tests/cases
+proc max_capacitance_run {result {netlist cells/vultar_binv_1/vultar_binv_1.spice}} {
+    global root scratch
+    set messages [file join $scratch max_capacitance.stderr]
+    set command [list [info nameofexecutable] [file join $root benches max_capacitance.tcl] \
+        -result [file join $root tests cases $result] -netlist [file join $root $netlist] vultar_binv_1]
+    set channel [open |[concat $command [list 2> $messages]]]
+    set output [read $channel]
+    set code 0
+    if {[catch {close $channel} message options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    set handle [open $messages]
+    set errors [read $handle]
+    close $handle
+    return [list $code $output $errors]
+}
+
+test max-capacitance-1 {a good result prints its max_capacitance alone} -body {
+    max_capacitance_run max_capacitance_good.result
+} -result {0 {max_capacitance_pf = 1.6
+} {}}
+
+test max-capacitance-2 {a missing result fails with one line and prints no figure} -body {
+    lassign [max_capacitance_run max_capacitance_none.result] code output errors
+    list $code $output [regsub {^max_capacitance: \S*/} $errors {}]
+} -result {1 {} {max_capacitance_none.result is missing
+}}
+
+test max-capacitance-3 {a garbled max_capacitance fails with one line and prints no figure} -body {
+    lassign [max_capacitance_run max_capacitance_garbled.result] code output errors
+    list $code $output [regsub {^max_capacitance: \S*/} $errors {}]
+} -result {1 {} {max_capacitance_garbled.result: max_capacitance is '1.6.2', not a load in pF
+}}
+
+test max-capacitance-4 {a result of other npn13G2 than the netlist's fails} -body {
+    lassign [max_capacitance_run max_capacitance_nx.result] code output errors
+    list $code $output [string match "max_capacitance: *characterised with npn13G2 of Nx {1 2}, but * has {1 1}\n" $errors]
+} -result {1 {} 1}
+
+test max-capacitance-5 {a netlist without the cell fails} -body {
+    lassign [max_capacitance_run max_capacitance_good.result tests/cases/tdcdly_stub.sp] code output errors
+    list $code $output [string match "max_capacitance: *tdcdly_stub.sp has no .subckt vultar_binv_1\n" $errors]
+} -result {1 {} 1}
 
 # RUNNER CHECKS
 test runner-1 {a figure missing from the log fails the run} -body {
@@ -314,21 +487,6 @@ proc worst_state {figures} {
         }
     }
     return [list $worst [expr {[dict get $figures $worst] == [dict get $figures iq_worst_ua]}]]
-}
-
-# Reads a log as it is, then without its last figure, then with that figure
-# unreadable in three ways; 1 where the read failed, and the message for the
-# missing figure
-proc garbled {name log figures} {
-    set figure [lindex $figures end]
-    set results [list [catch {bench_figures $name $log $figures}]]
-    regsub -line "^$figure\\s*=.*\$" $log {} missing
-    lappend results [catch {bench_figures $name $missing $figures} message] $message
-    foreach value {nan 1.2.3 {}} {
-        regsub -line "^($figure\\s*=\\s*)\\S*" $log "\\1$value" unreadable
-        lappend results [catch {bench_figures $name $unreadable $figures}]
-    }
-    return $results
 }
 
 # TDC ELEMENT, QUIESCENT CURRENT

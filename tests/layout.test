@@ -17,11 +17,21 @@ source [file join $root layout magic_log.tcl]
 
 proc need_views {} {
     global root
-    foreach name {npn/npn13G2_nx1_1.gds npn/npn13G2_nx2_1.gds npn/npn13G2_nx1_2.gds gds/vultar_binv_1.gds} {
+    foreach name {npn/npn13G2_nx1_1.gds npn/npn13G2_nx2_1.gds npn/npn13G2_nx1_2.gds npn/npn13G2_nx2_2.gds
+            npn/rppd_w1p80_l0p50.gds gds/vultar_binv_1.gds} {
         set path [file join $root build $name]
         if {![file exists $path]} {
             error "$path is missing; run make views before tclsh tests/all.tcl"
         }
+    }
+}
+
+# Builds the PCell GDS files a test places, by their names under build/npn
+proc need_pcells {args} {
+    global root
+    lassign [run_tool make -C $root {*}[lmap name $args {file join build npn $name.gds}]] code output
+    if {$code} {
+        error "make could not build the PCells [join $args {, }]:\n$output"
     }
 }
 
@@ -70,6 +80,28 @@ proc npn_bad {args} {
     return [list $code $left [message_line $output npn13g2.py:]]
 }
 
+proc rppd_run {args} {
+    global root kit
+    set options {}
+    foreach definition $args {
+        lappend options -rd $definition
+    }
+    set temporary [file join $::scratch rppd_tmp]
+    file mkdir $temporary
+    return [run_tool env KLAYOUT_PATH=[file join $kit libs.tech klayout] TMPDIR=$temporary \
+        klayout -zz {*}$options -r [file join $root layout rppd.py]]
+}
+
+# Exit code, files left in an empty folder, and the rppd.py: message
+proc rppd_bad {args} {
+    set folder [file join $::scratch rppd_bad]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [rppd_run {*}$args] code output
+    set left [glob -nocomplain -tails -directory $folder *]
+    return [list $code $left [message_line $output rppd.py:]]
+}
+
 # Top cell, emitter windows, contacts below and above the emitters
 proc npn_summary {path} {
     lassign [gds_boxes $path 33 0] top emitters
@@ -87,7 +119,38 @@ proc npn_summary {path} {
     return [list $top [llength $emitters] $below $above]
 }
 
-# Copy of the sources and the built npn13G2 cells, for runs of make that must fail
+# Top cell and the distances between neighbouring emitter windows
+proc npn_gaps {path} {
+    lassign [gds_boxes $path 33 0] top windows
+    set lefts [lsort -real [lmap box $windows {lindex $box 0}]]
+    set gaps {}
+    foreach left [lrange $lefts 0 end-1] right [lrange $lefts 1 end] {
+        lappend gaps [format %.3f [expr {$right - $left}]]
+    }
+    return [list $top $gaps]
+}
+
+# Top cell, layers drawn, poly width, body length, and the gap between the two metal rows
+proc rppd_summary {path} {
+    set drawn {}
+    foreach layer {5 6 8 14 28 52 111 128} {
+        lassign [gds_boxes $path $layer 0] top boxes
+        if {[llength $boxes]} {
+            lappend drawn $layer
+        }
+    }
+    lassign [gds_boxes $path 5 0] top poly
+    set width [expr {[tcl::mathfunc::max {*}[lmap box $poly {lindex $box 2}]] \
+        - [tcl::mathfunc::min {*}[lmap box $poly {lindex $box 0}]]}]
+    lassign [lindex [lindex [gds_boxes $path 128 0] 1] 0] x1 y1 x2 y2
+    set length [expr {$y2 - $y1}]
+    lassign [gds_boxes $path 8 0] top metal
+    set rows [lsort -real -index 1 $metal]
+    set gap [expr {[lindex $rows end 1] - [lindex $rows 0 3]}]
+    return [list $top $drawn [llength $metal] [format %.3f $width] [format %.3f $length] [format %.3f $gap]]
+}
+
+# Copy of the sources and the built PCell GDS, for runs of make that must fail
 proc project_copy {name} {
     global root scratch
     set folder [file join $scratch $name]
@@ -198,27 +261,23 @@ test template-boundary {the built vultar_binv_1 has its prBoundary on whole site
 
 test binv-nx-up-zero {nx_up = 0 stops the generator} -body {
     binv_bad {nx_up 0}
-} -match glob -result {1 0 {*nx_up = 0 is outside 1..2*}}
+} -match glob -result {1 0 {*nx_up = 0 is outside 1..4*}}
 
-test binv-nx-up-three {nx_up = 3 stops the generator} -body {
-    binv_bad {nx_up 3}
-} -match glob -result {1 0 {*nx_up = 3 is outside 1..2*}}
+test binv-nx-up-five {nx_up = 5 stops the generator} -body {
+    binv_bad {nx_up 5}
+} -match glob -result {1 0 {*nx_up = 5 is outside 1..4*}}
 
 test binv-nx-down-word {nx_down = two stops the generator} -body {
     binv_bad {nx_down two}
-} -match glob -result {1 0 {*nx_down = two is outside 1..2*}}
+} -match glob -result {1 0 {*nx_down = two is outside 1..4*}}
 
 test binv-off-grid {a width off the 0.005 um grid stops the generator} -body {
     binv_bad {w_mp1 0.123}
 } -match glob -result {1 0 {*w_mp1 = 0.123 um is off the 0.005 um grid*}}
 
-test binv-narrow {a width under 0.15 um stops the generator} -body {
+test binv-narrow {a width under 0.30 um stops the generator} -body {
     binv_bad {w_mpf 0.10}
-} -match glob -result {1 0 {*w_mpf = 0.10 um is under the kit's minimum width of 0.15 um*}}
-
-test binv-row-limit {a width over its row limit stops the generator} -body {
-    binv_bad {w_mn2 0.80}
-} -match glob -result {1 0 {*w_mn2 = 0.80 um does not fit its row (at most 0.740 um)*}}
+} -match glob -result {1 0 {*w_mpf = 0.10 um is under 0.30 um, the least diffusion that holds a contact*}}
 
 test binv-short {a length under 0.13 um stops the generator} -body {
     binv_bad {length 0.12}
@@ -245,56 +304,53 @@ test binv-defaults {default parameters write a GDS} -setup {
     file delete [cell_gds test_binv_ok]
 } -result 1
 
-test binv-row-edge {w_mnf = 0.74 um, its row's limit, gives a GDS clean in Magic's DRC} -setup {
+test binv-fold {w_mn2 = 0.80 um, past its row, is folded and gives a GDS clean in Magic's DRC} -setup {
     need_views
-    file delete [cell_gds test_binv_edge]
+    file delete [cell_gds test_binv_fold]
 } -body {
-    lassign [binv_run test_binv_edge {w_mnf 0.74}] code output
-    if {$code} {
-        return [message_line $output layout:]
-    }
-    file exists [cell_gds test_binv_edge]
+    lassign [binv_run test_binv_fold {w_mn2 0.80}] code output
+    list $code [file exists [cell_gds test_binv_fold]] [message_line $output "magic drc: 0 errors"]
 } -cleanup {
-    file delete [cell_gds test_binv_edge]
-} -result 1
+    file delete [cell_gds test_binv_fold]
+} -result {0 1 {magic drc: 0 errors in test_binv_fold}}
 
-test binv-row-past {w_mnf = 0.745 um, just past its row's limit, stops the generator} -body {
+# 0.745 um is 149 grid steps, a prime, and too wide for one finger
+test binv-no-split {w_mnf = 0.745 um, which no finger count splits on the grid, stops the generator} -body {
     binv_bad {w_mnf 0.745}
-} -match glob -result {1 0 {*w_mnf = 0.745 um does not fit its row (at most 0.740 um)*}}
+} -match glob -result {1 0 {*w_mpf and w_mnf: no finger count from 2 splits 0.440 and 0.745 um into fingers on the 0.005 um grid*}}
 
 # MAGIC ERRORS
 
 test binv-nx-up-two {nx_up = 2 gives a GDS clean in Magic's DRC} -setup {
     need_views
+    need_pcells npn13G2_nx2_1 rppd_w3p60_l0p50
     file delete [cell_gds test_binv_up]
 } -body {
     lassign [binv_run test_binv_up {nx_up 2}] code output
-    list $code [file exists [cell_gds test_binv_up]] [string match "*magic drc: 0 errors in test_binv_up*" $output]
+    list $code [file exists [cell_gds test_binv_up]] [message_line $output "magic drc: 0 errors"]
 } -cleanup {
     file delete [cell_gds test_binv_up]
-} -result {0 1 1}
+} -result {0 1 {magic drc: 0 errors in test_binv_up}}
 
 test binv-nx-down-two {nx_down = 2 gives a GDS clean in Magic's DRC} -setup {
     need_views
+    need_pcells npn13G2_nx1_2 rppd_w3p60_l0p50
     file delete [cell_gds test_binv_down]
 } -body {
     lassign [binv_run test_binv_down {nx_down 2}] code output
-    list $code [file exists [cell_gds test_binv_down]] [string match "*magic drc: 0 errors in test_binv_down*" $output]
+    list $code [file exists [cell_gds test_binv_down]] [message_line $output "magic drc: 0 errors"]
 } -cleanup {
     file delete [cell_gds test_binv_down]
-} -result {0 1 1}
+} -result {0 1 {magic drc: 0 errors in test_binv_down}}
 
-test magic-drc-length {a gate length of 0.5 um gives 4 errors in Magic's DRC and no GDS} -setup {
-    need_views
+test magic-drc-sliver {a Metal1 sliver under M1.a stops vultar::finish and leaves no GDS} -setup {
+    file delete [cell_gds test_drc_sliver]
 } -body {
-    binv_bad {length 0.5}
-} -match glob -result {1 0 {*magic drc: 4 errors in test_binv_bad, so no GDS was written*}}
-
-test magic-drc-narrow {every width at 0.15 um gives 36 errors in Magic's DRC and no GDS} -setup {
-    need_views
-} -body {
-    binv_bad {w_mp1 0.15 w_mn1 0.15 w_upper_p 0.15 w_upper_n 0.15 w_stack 0.15 w_mn2 0.15 w_mpf 0.15 w_mnf 0.15}
-} -match glob -result {1 0 {*magic drc: 36 errors in test_binv_bad, so no GDS was written*}}
+    lassign [run_tool {*}$magic [file join $root layout run.tcl] [file join $root tests cases drc_metal1_sliver.tcl]] code output
+    list $code [file exists [cell_gds test_drc_sliver]] [message_line $output layout:]
+} -cleanup {
+    file delete [cell_gds test_drc_sliver]
+} -match glob -result {1 0 {layout: *drc_metal1_sliver.tcl: magic drc: 1 errors in test_drc_sliver, so no GDS was written}}
 
 test magic-truncated-npn {a truncated npn13G2 GDS stops make views and leaves no GDS or LEF} -setup {
     need_views
@@ -359,13 +415,13 @@ test magic-log-script {the script exits 1 on a log with an error} -body {
 
 # NPN13G2 PCELL
 
-test npn-three {nx = 3 is refused} -body {
-    npn_bad nx=3 out=[file join $scratch npn_bad npn.gds]
-} -match glob -result {1 {} {*nx = 3 is outside 1..2*}}
+test npn-five {nx = 5 is refused} -body {
+    npn_bad nx=5 out=[file join $scratch npn_bad npn.gds]
+} -match glob -result {1 {} {*nx = 5 is outside 1..4*}}
 
 test npn-zero {nx = 0 is refused} -body {
     npn_bad nx=0 out=[file join $scratch npn_bad npn.gds]
-} -match glob -result {1 {} {*nx = 0 is outside 1..2*}}
+} -match glob -result {1 {} {*nx = 0 is outside 1..4*}}
 
 test npn-word {a non-number nx is refused} -body {
     npn_bad nx=two out=[file join $scratch npn_bad npn.gds]
@@ -375,9 +431,9 @@ test npn-list-word {a list with a non-number is refused} -body {
     npn_bad nx=1,x out=[file join $scratch npn_bad npn.gds]
 } -match glob -result {1 {} {*nx must be whole numbers separated by commas*}}
 
-test npn-list-three {a list with nx = 3 is refused} -body {
-    npn_bad nx=1,3 out=[file join $scratch npn_bad npn.gds]
-} -match glob -result {1 {} {*nx = 3 is outside 1..2*}}
+test npn-list-five {a list with nx = 5 is refused} -body {
+    npn_bad nx=1,5 out=[file join $scratch npn_bad npn.gds]
+} -match glob -result {1 {} {*nx = 5 is outside 1..4*}}
 
 test npn-no-out {a run without out= is refused} -body {
     npn_bad nx=1
@@ -412,6 +468,82 @@ test npn-pair {nx = 1,2 places the second device's first emitter one pitch from 
     list $top [llength $windows] [format %.3f [expr {[lindex $lefts 1] - [lindex $lefts 0]}]] \
         [format %.3f [expr {[lindex $lefts 2] - [lindex $lefts 1]}]]
 } -result [list npn13G2_nx1_2 3 [format %.3f $vultar::T(npn_pitch_x)] [format %.3f $vultar::T(npn_nx_step)]]
+
+set step [format %.3f $vultar::T(npn_nx_step)]
+set pitch [format %.3f $vultar::T(npn_pitch_x)]
+
+test npn-four {nx = 4 gives four emitter windows} -body {
+    set out [file join $scratch npn_four npn13G2_nx4.gds]
+    lassign [npn_run nx=4 out=$out] code output
+    if {$code} {
+        return [message_line $output npn13g2.py:]
+    }
+    lrange [npn_summary $out] 0 1
+} -result {npn13G2_nx4 4}
+
+test npn-pair-four {nx = 4,4 places the second device's first emitter one pitch after the first device's last} -body {
+    set out [file join $scratch npn_pair_four npn13G2_nx4_4.gds]
+    lassign [npn_run nx=4,4 out=$out] code output
+    if {$code} {
+        return [message_line $output npn13g2.py:]
+    }
+    npn_gaps $out
+} -result [list npn13G2_nx4_4 [list $step $step $step $pitch $step $step $step]]
+
+test npn-pair-one-four {nx = 1,4 places the second device's first emitter one pitch after the first device's} -body {
+    set out [file join $scratch npn_pair_one_four npn13G2_nx1_4.gds]
+    lassign [npn_run nx=1,4 out=$out] code output
+    if {$code} {
+        return [message_line $output npn13g2.py:]
+    }
+    npn_gaps $out
+} -result [list npn13G2_nx1_4 [list $pitch $step $step $step]]
+
+# RPPD PCELL
+
+test rppd-narrow {w under the kit's minimum is refused} -body {
+    rppd_bad w=0.45 l=0.5 out=[file join $scratch rppd_bad rppd.gds]
+} -result {1 {} {rppd.py: w = 0.45 um is under the kit's minimum of 0.50 um}}
+
+test rppd-short {l under the kit's minimum is refused} -body {
+    rppd_bad w=1.8 l=0.495 out=[file join $scratch rppd_bad rppd.gds]
+} -result {1 {} {rppd.py: l = 0.495 um is under the kit's minimum of 0.50 um}}
+
+test rppd-grid-width {w off the 0.005 um grid is refused} -body {
+    rppd_bad w=1.802 l=0.5 out=[file join $scratch rppd_bad rppd.gds]
+} -result {1 {} {rppd.py: w = 1.802 um is off the 0.005 um grid}}
+
+test rppd-grid-length {l off the 0.005 um grid is refused} -body {
+    rppd_bad w=1.8 l=0.5001 out=[file join $scratch rppd_bad rppd.gds]
+} -result {1 {} {rppd.py: l = 0.5001 um is off the 0.005 um grid}}
+
+test rppd-word {a non-number w is refused} -body {
+    rppd_bad w=wide l=0.5 out=[file join $scratch rppd_bad rppd.gds]
+} -result {1 {} {rppd.py: w = 'wide' is not a number in um}}
+
+test rppd-no-out {a run without out= is refused} -body {
+    rppd_bad w=1.8 l=0.5
+} -result {1 {} {rppd.py: no output file given (-rd out=...)}}
+
+# The metal of each contact row stops 0.13 um outside the resistor body in the
+# kit's PCell (contact 0.2 um from the body, metal 0.07 um over the contact).
+test rppd-binv {w = 1.8, l = 0.5 gives the resistor's layers, the poly w wide and the metal rows l + 0.26 apart} -body {
+    set out [file join $scratch rppd_binv rppd.gds]
+    lassign [rppd_run w=1.8 l=0.5 out=$out] code output
+    if {$code} {
+        return [message_line $output rppd.py:]
+    }
+    rppd_summary $out
+} -result {rppd_w1p80_l0p50 {5 6 8 14 28 52 111 128} 2 1.800 0.500 0.760}
+
+test rppd-long {w = 7.2, l = 2.0 gives the poly w wide and the metal rows l + 0.26 apart} -body {
+    set out [file join $scratch rppd_long rppd.gds]
+    lassign [rppd_run w=7.2 l=2 out=$out] code output
+    if {$code} {
+        return [message_line $output rppd.py:]
+    }
+    rppd_summary $out
+} -result {rppd_w7p20_l2p00 {5 6 8 14 28 52 111 128} 2 7.200 2.000 2.260}
 
 # CLEANUP
 

@@ -1,4 +1,4 @@
 source [file join [file dirname [info script]] .. .. layout binv.tcl]
 
-vultar::binv vultar_binv_1 nx_up 1 nx_down 1
+vultar::binv vultar_binv_1
 vultar::finish vultar_binv_1

@@ -9,7 +9,7 @@ vultar::mos_start $cell
 # FIRST INVERTER, LOWER HALF
 # The gate contact sits at the left source contact, far enough in that the
 # A bar from the edge reaches two tracks.
-set first [vultar::inverter half low x 0.64 nf 1 w_n $w_n w_p $w_p length $length \
+set first [vultar::inverter half low x 0.66 nf 1 w_n $w_n w_p $w_p length $length \
     first source input left]
 set x_an [dict get $first out]
 

@@ -10,20 +10,29 @@ A vultar cell is two sg13g2_stdcell rows tall (7.56 um) on its own site
 `vultar_dh` (0.48 um wide). VSS runs on Metal1 along both outer edges and VDD
 along the middle, with the kit's widths and positions, so a vultar cell abuts
 kit cells on both sides and shares their rails. Every cell carries its own
-ntap1 and ptap1 strips. The npn13G2 devices come unchanged from the kit's
-KLayout PCell and stand in a row between two MOS regions, one at each cell
-edge. Neighbouring devices share a ring bar, so the PCell step writes them as
-one cell for each pair of emitter counts. The middle rail is cut over each emitter strip and carried round it on
-Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each gap.
+ntap1 and ptap1 strips. The npn13G2 devices and their rppd emitter resistors
+come unchanged from the kit's KLayout PCells, and the devices stand in a row
+between two MOS regions, one at each cell edge. Neighbouring devices share a
+ring bar, so the PCell step writes them as one cell for each pair of emitter
+counts. The middle rail is cut over each emitter strip and carried round it
+on Metal1 or over it on a Metal2 bridge, and the LEF blocks Metal1 in each
+gap.
 
 The cells drawn so far:
 
 | Cell | Function | Width (um) | Datasheet |
 |---|---|---|---|
-| `vultar_binv_1` | full-swing BiCMOS inverter (Q1 emitter follower pull-up, Q2 common-emitter pull-down, each with base charge removal, and MOS shunts that finish the swing to both rails) | 18.24 | `doc/cells/vultar_binv_1.rst` |
+| `vultar_binv_1` | full-swing BiCMOS inverter (Q1 emitter follower pull-up, Q2 common-emitter pull-down, each with an emitter resistor that bounds its current at any load and with base charge removal, and MOS shunts that finish the swing to both rails) | 24.96 | `doc/cells/vultar_binv_1.rst` |
 | `vultar_tdcdly_1` | TDC delay element, two inverters with matched rise and fall | 2.40 | `doc/cells/vultar_tdcdly_1.rst` |
 | `vultar_dcodly_1` | DCO delay stage, an inverter with a load of 1, 2 and 4 MOS capacitor units switched by D0, D1, D2 | 8.64 | `doc/cells/vultar_dcodly_1.rst` |
 | `vultar_pfd_1` | three-state phase-frequency detector with a delayed reset | 16.32 | `doc/cells/vultar_pfd_1.rst` |
+
+vultar_binv_1 is drawn by the generator `vultar::binv` (`layout/binv.tcl`),
+which takes the emitter count of each npn13G2 (1 to 4), the emitter resistor
+and every MOS width from 0.30 um up, folding wide devices into fingers.
+`vultar::binv_netlist` (`layout/binv_params.tcl`, plain Tcl) writes the
+schematic of the same parameters for the sizing study. The library's own
+schematics stay hand-written.
 
 The MOS-only cells keep the middle rail whole. The other cells, the studies,
 the routed block and the test structures are listed as open items in
@@ -72,9 +81,9 @@ finds nothing.
 |---|---|
 | `signoff` (installed on the machine) | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, spec rows, rebuilt views and planted faults |
 | Magic 8.3 with the kit's tech file | cell layout (`layout/`, `cells/`) and the LEF writer (`lef/`) |
-| KLayout with the kit's SG13_dev PCells | the npn13G2 PCell GDS (`layout/npn13g2.py`) |
+| KLayout with the kit's SG13_dev PCells | the npn13G2 and rppd PCell GDS (`layout/npn13g2.py`, `layout/rppd.py`) |
 | ngspice 45 | characterisation (`char/`), benches (`benches/`) and studies |
-| gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`) |
+| gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`, `make drive`) |
 | tclsh 8.6 with tcltest | the project's tests (`tests/`) |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
@@ -100,7 +109,7 @@ and requires a check or one of our tests to fail.
 | Path | Contents |
 |---|---|
 | `tech/` | template constants (`template.tcl`) and the site LEF |
-| `layout/` | Magic procedures for rails, taps, wells, MOS strips and the npn13G2, the BiCMOS inverter generator (`binv.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell script and the Magic log check |
+| `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
 | `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
