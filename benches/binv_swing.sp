@@ -1,6 +1,6 @@
 * vultar_binv_1 swing headroom, Vce and reverse VEB of Q1 and Q2
 .param tedge = 100p
-.param load = 100f
+.param load = 1p
 
 XDUT A Y VDD VSS vultar_binv_1
 VVDD VDD 0 {vdd}

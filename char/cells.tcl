@@ -13,6 +13,7 @@ namespace eval cells {
     variable library {
         vultar_binv_1 {
             inputs A outputs Y functions {Y !A}
+            hold_per_pf 2.5
             summary {Full-swing BiCMOS inverter, Y = !A.}
         }
         vultar_tdcdly_1 {

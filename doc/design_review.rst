@@ -22,7 +22,7 @@ do R13, R14, R18, R19 and R22, which the emitter resistors, the internal drive
 of the output stage and the generator's edge rules answer.
 
 The coverage column reflects the pending list and the sign-off run of
-2026-12-19 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
+2026-12-20 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
 
 Findings of the plan review and the first cell
 ----------------------------------------------

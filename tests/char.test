@@ -550,14 +550,24 @@ test search-3 {a share of exactly 1 passes and one just above fails} -setup {
     restore_search
 } -result {{0.001 0.002 0.004 0.008} 1}
 
-test search-4 {a cell within its rating at every load stops at the 4 pF ceiling} -setup {
+# Loads the search tries for a cell within its rating at every load: doubling
+# from the least load up to the ceiling, then the ceiling again on the grid
+proc ceiling_trials {} {
+    set loads {}
+    for {set load $char::least_load} {$load < $char::search_ceiling} {set load [expr {2.0 * $load}]} {
+        lappend loads $load
+    }
+    return [concat $loads [list $char::search_ceiling $char::search_ceiling]]
+}
+
+test search-4 {a cell within its rating at every load stops at the search ceiling} -setup {
     stub_search {expr {0.5}}
 } -body {
     lassign [char::max_capacitance $scratch $search_setups {}] max_capacitance search
     list $max_capacitance [lmap trial $::trials {lindex $trial 0}]
 } -cleanup {
     restore_search
-} -result {4.0 {0.001 0.002 0.004 0.008 0.016 0.032 0.064 0.128 0.256 0.512 1.024 2.048 4.0 4.0}}
+} -result [list $char::search_ceiling [ceiling_trials]]
 
 test search-7 {a slower input over the rating halves the bracket's lower end until the whole grid holds} -setup {
     stub_search {expr {[llength $transitions] > 1 ? $load / 0.03 : $load / 0.1}}
@@ -728,11 +738,61 @@ test live-4 {every npn13G2 is within 3.5 mA at max_capacitance at every corner} 
     expr {$share <= 1.0 ? "ok" : "share $share"}
 } -result ok
 
-test live-5 {an npn13G2 passes 3.5 mA at 1.02 times max_capacitance} -body {
+# The emitter resistors hold the rating at any load, so the search ends at
+# its ceiling; a max_capacitance under it must be a true edge of the rating.
+test live-5 {max_capacitance is the search ceiling, or an npn13G2 passes 3.5 mA at 1.02 times it} -body {
+    set load [live_max_capacitance]
+    if {$load >= $char::search_ceiling} {
+        return ceiling
+    }
     set setups [live_setups [corners::names]]
     set share [char::worst_share [file join $scratch live] $setups [char::arcs A Y !A] \
-        [char::transitions] [expr {1.02 * [live_max_capacitance]}]]
-    expr {$share > 1.0 ? "ok" : "share $share"}
+        [char::transitions] [expr {1.02 * $load}]]
+    expr {$share > 1.0 ? "edge" : "share $share"}
+} -result ceiling
+
+# STAND-IN FOR ONE ARC OF SIGN-OFF
+# Sign-off's arcs check runs its deck with a largest time step of 0.81 ns and
+# reads 901 ps for the slow fall transition of vultar_binv_1 at 10 ps and
+# 2 pF; the same deck with a 1 ps step reads 938 ps. Its row in
+# signoff/pending starts with 'tool:', and this run stands in: one fall from
+# rest, A high, low, then high again, with a 1 ps step.
+proc liberty_table_value {path cell kind row column} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell ($cell)" $text]
+    set table [string first "$kind (" $text $start]
+    set values [string first "values (" $text $table]
+    set end [string first ");" $text $values]
+    if {$start < 0 || $table < 0 || $values < 0 || $end < 0} {
+        error "$path has no $kind table for $cell"
+    }
+    set rows [regexp -all -inline {"[^"]*"} [string range $text $values $end]]
+    set words [regexp -all -inline {[^", ]+} [lindex $rows $row]]
+    return [lindex $words $column]
+}
+
+test live-slow-fall-step {the slow fall transition at 10 ps and 2 pF is within 5% of a single fall run with a 1 ps step} -body {
+    set corner slow_1p08V_125C
+    set vdd [corners::get $corner vdd]
+    set liberty [file join $root build lib vultar_$corner.lib]
+    set table [liberty_table_value $liberty vultar_binv_1 fall_transition 0 6]
+    set ramp [expr {0.01 / 0.6}]
+    set text "* vultar_binv_1 single fall\n[corners::models $corner [spice::kit]].include [live_netlist]\n"
+    append text "XDUT A Y VDD VSS vultar_binv_1\nVVDD VDD 0 $vdd\nVVSS VSS 0 0\nCY Y 0 2p\n"
+    append text "VA A 0 PWL(0 $vdd 1n $vdd [expr {1 + $ramp}]n 0 12n 0 [expr {12 + $ramp}]n $vdd)\n"
+    append text ".control\nset num_threads=1\ntran 1p 24n 0 1p\n"
+    append text "meas tran high WHEN v(y)=[expr {0.8 * $vdd}] FALL=LAST FROM=12n TO=24n\n"
+    append text "meas tran low WHEN v(y)=[expr {0.2 * $vdd}] FALL=LAST FROM=12n TO=24n\n"
+    append text "let fall_ns = 1e9 * (low - high)\necho \"fall_ns = \$&fall_ns\"\n.endc\n.end\n"
+    set folder [spice::prepare [file join $scratch slow_fall] $text]
+    set log [spice::run $folder]
+    if {![regexp {fall_ns = (\S+)} $log all ours]} {
+        error "no fall_ns in $folder"
+    }
+    set share [expr {abs($ours / $table - 1.0)}]
+    expr {$share <= 0.05 ? "ok" : "table $table ns, single fall $ours ns"}
 } -result ok
 
 # A KIT CELL AGAINST THE KIT'S LIBERTY

@@ -9,7 +9,7 @@ module vultar_binv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.144797, 0.129837);
+        (A => Y) = (0.234087, 0.251367);
     endspecify
 endmodule
 `endcelldefine

@@ -56,12 +56,16 @@ stands in the lower row and the second, with two fingers, in the upper row.
 AN reaches the second inverter's gates on poly under the middle rail, which
 cuts the ntap strip once. The layout comes from ``layout/mos.tcl``.
 
+The first inverter starts 0.66 um from the left edge, so that its pSD keeps
+0.31 um from the pSD that sg13g2_slgcp_1 draws 0.16 um past its own edge
+(pSD.b).
+
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
-sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the
-three corners pass in ``signoff run signoff/vultar.toml`` of 2026-12-19
-(SIGNOFF OPEN, for rows of cells not drawn yet), and ``tests/stack.test``
-passes the cell stacked on itself in every flip. That run reports 18.14 um2 of area and 1.79 fF of extracted
-wiring.
+sg13g2_nand2_1, sg13g2_fill_2, sg13g2_slgcp_1, sg13g2_dlhq_1 and
+sg13g2_o21ai_1, the LEF check and the logic check at the three corners
+pass in ``signoff run signoff/vultar.toml`` of 2026-12-20, and
+``tests/stack.test`` passes the cell stacked on itself in every flip. That
+run reports 18.14 um2 of area and 1.79 fF of extracted wiring.
 
 Timing and supply current
 -------------------------

@@ -99,6 +99,7 @@ says so and a test of ours stands in:
 |---|---|
 | `vultar:lef:vultar_binv_1/size` (the middle rail is cut over each emitter) | `tests/lef_view.test` |
 | `project:tool:mirrored_stack` (the abutment check passed a cell that fails when mirrored about its VSS rail) | `tests/stack.test`, the kit's DRC deck on every cell stacked on itself |
+| `vultar:arcs:vultar_binv_1/slow_1p08V_125C/slew/A-Y/fall/bend3` (the arcs check's largest time step of 0.81 ns reads this slow fall transition at 2 pF 4% short) | `live-slow-fall-step` in `tests/char.test`, the same edge run with a 1 ps step against the table |
 
 The planted faults are `[[fault]]` entries in `signoff/vultar.toml`, each a
 patch under `tests/faults/`. Sign-off applies each to a copy of the project
