@@ -11,6 +11,7 @@ namespace eval vultar {
     set stage(y_re) 2.185 ;# lower edge of each rppd body
     set stage(pad_offset) 0.42 ;# AB pad left of the first column of the shunt strip
     set stage(via_inset) 0.35 ;# Metal2 jumper inside a resistor head
+    set stage(stub_reach) 1.50 ;# farthest a Y jumper may stand right of R1
 
     # PMOS diffusion keeps this far from a side edge. sg13g2_slgcp_1 draws
     # its pSD band 0.16 um past its edge, down to y = 1.76 um, and the pSD
@@ -21,8 +22,7 @@ namespace eval vultar {
     # The kit's rppd PCell about its body's lower left corner, and the
     # rules that place it
     variable rppd
-    set rppd(head_low) -0.43
-    set rppd(head_high) 0.93
+    set rppd(head_reach) 0.43 ;# each head's Metal1 past its end of the body
     set rppd(head_depth) 0.30
     set rppd(head_inset) 0.02
     set rppd(extblock) 0.20
@@ -274,33 +274,40 @@ proc vultar::output_stage {params x_pad lower_right} {
         - $rule(cont) / 2.0 - $rule(diff_cont)}]
     set strip [shunt_strip [snap $x0] $l [dict get $plan shunt] [dict get $plan base1] $x_pad]
     set b1_columns [dict get $strip b1]
-    set r1_low [expr {$stage(y_re) + $rppd(head_low) + $rppd(head_depth) / 2.0}]
-    set r1_high [expr {$stage(y_re) + $rppd(head_high) - $rppd(head_depth) / 2.0}]
+    set r1_low [expr {$stage(y_re) - $rppd(head_reach) + $rppd(head_depth) / 2.0}]
+    set r1_high [expr {$stage(y_re) + $l_re + $rppd(head_reach) - $rppd(head_depth) / 2.0}]
 
     # Y down from the bar to R1's Y head: on a Y column of the strip over
-    # R1, or else on the bar clear of every column and of the B1 jumpers
+    # R1, or else on the bar clear of every column and of the B1 jumpers,
+    # over R1 or right of it with a stub along the head
     set columns [dict get $strip columns]
+    set reach [expr {$x_r1 + $w1 + $stage(stub_reach)}]
     set x_y ""
     foreach column $columns type [dict get $strip types] {
-        if {$type ne "C" && $column >= $x_r1 + 0.17 && $column <= $x_r1 + $w1 - 0.17} {
+        if {$type ne "C" && $column >= $x_r1 + 0.17 && $column <= $reach
+                && [tcl::mathfunc::min 1.0 {*}[lmap b1 $b1_columns {expr {abs($b1 - $column)}}]] >= 0.46} {
             set x_y $column
             break
         }
     }
-    for {set x [expr {$x_r1 + 0.17}]} {$x_y eq "" && $x <= $x_r1 + $w1 - 0.17} {set x [expr {$x + $T(grid)}]} {
+    for {set x [expr {$x_r1 + 0.17}]} {$x_y eq "" && $x <= $reach} {set x [expr {$x + $T(grid)}]} {
         if {[tcl::mathfunc::min {*}[lmap column $columns {expr {abs($column - $x)}}]] >= 0.46} {
             set x_y [snap $x]
         }
     }
     if {$x_y eq ""} {
-        binv_fail "no place on the Y bar over R1 ([format %.3f $x_r1] to [format %.3f [expr {$x_r1 + $w1}]] um) keeps clear of the shunt strip's columns"
+        binv_fail "no place on the Y bar from [format %.3f $x_r1] to [format %.3f $reach] um keeps clear of the shunt strip's columns"
+    }
+    if {$x_y > $x_r1 + $w1 - 0.17} {
+        rect m1 [expr {$x_r1 + $w1 - 0.10}] [expr {$r1_low - $rppd(head_depth) / 2.0}] \
+            [expr {$x_y + 0.15}] [expr {$r1_low + $rppd(head_depth) / 2.0}]
     }
     via1 $x_y $stage(y_bar)
     wire m2 0.20 $x_y $stage(y_bar) $x_y $r1_low
     via1 $x_y $r1_low
 
     # NPN13G2 COLUMN
-    set left_edge [expr {max([dict get $strip right], $x_r1 + $w1)}]
+    set left_edge [expr {max([dict get $strip right], $x_r1 + $w1, $x_y + 0.15)}]
     set nwell_left [expr {$left_edge + 0.31}]
     set q1 [snap [expr {$nwell_left + $T(npn_clearance) + $T(npn_psd_half_x)}]]
     set q1_span [expr {($nx_up - 1) * $T(npn_nx_step)}]

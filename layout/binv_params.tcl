@@ -36,6 +36,7 @@ namespace eval vultar {
     variable binv_min_length 0.13
     variable binv_nx_max 4
     variable rppd_min 0.50
+    variable rppd_max_length 0.72   ;# the upper head and E wire keep the wide-metal space from the middle rail (M1.e)
 }
 
 # PARAMETER CHECKS
@@ -93,6 +94,10 @@ proc vultar::binv_check {params} {
         if {[dict get $params $key] < $rppd_min - 1e-9} {
             binv_fail "$key = [dict get $params $key] um is under the rppd minimum of $rppd_min um"
         }
+    }
+    variable rppd_max_length
+    if {[dict get $params l_re] > $rppd_max_length + 1e-9} {
+        binv_fail "l_re = [dict get $params l_re] um does not fit under the middle rail (at most $rppd_max_length um)"
     }
     binv_plan $params
 }

@@ -23,7 +23,8 @@ set corners [list \
     nx-4-4 {nx_up 4 and nx_down 4} {nx_up 4 nx_down 4} \
     nx-1-4 {nx_up 1 and nx_down 4} {nx_up 1 nx_down 4} \
     nx-4-1 {nx_up 4 and nx_down 1} {nx_up 4 nx_down 1} \
-    long-gates {length 0.5 um and l_decap 2.0 um} {length 0.5 l_decap 2.0}]
+    long-gates {length 0.5 um and l_decap 2.0 um} {length 0.5 l_decap 2.0} \
+    thin-resistors {the narrowest and longest emitter resistors with nx 4 on both} {w_re 0.5 l_re 0.72 nx_up 4 nx_down 4}]
 
 # HELPERS
 

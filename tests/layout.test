@@ -283,6 +283,14 @@ test binv-short {a length under 0.13 um stops the generator} -body {
     binv_bad {length 0.12}
 } -match glob -result {1 0 {*length = 0.12 um is under the kit's minimum length of 0.13 um*}}
 
+test binv-resistor-narrow {w_re just under the rppd minimum of 0.5 um stops the generator} -body {
+    binv_bad {w_re 0.495}
+} -match glob -result {1 0 {*w_re = 0.495 um is under the rppd minimum of 0.50 um*}}
+
+test binv-resistor-long {l_re just past 0.72 um, where the upper head would crowd the middle rail, stops the generator} -body {
+    binv_bad {l_re 0.725}
+} -match glob -result {1 0 {*l_re = 0.725 um does not fit under the middle rail (at most 0.72 um)*}}
+
 test binv-few-sites {too few sites stop the generator} -body {
     binv_bad {sites 10}
 } -match glob -result {1 0 {*the devices need * sites, more than the 10 given*}}
