@@ -608,8 +608,26 @@ proc char::run_batches {folder_root batches} {
 # One timing batch for every corner, arc and side state at each transition,
 # with the given loads, as corner -> arc index -> side index -> rows, a row
 # per transition and a point per load
+# The loads of a batch in the order of the grid, heavy first: every load
+# of a batch settles for as long as its greatest needs, so the light loads,
+# a quarter of the greatest and under, run as a batch of their own
+proc char::load_groups {loads} {
+    set greatest [tcl::mathfunc::max {*}$loads]
+    set heavy {}
+    set light {}
+    foreach load $loads {
+        if {$load <= $greatest / 4.0 && [llength $loads] >= 4} {
+            lappend light $load
+        } else {
+            lappend heavy $load
+        }
+    }
+    return [expr {[llength $light] ? [list $heavy $light] : [list $heavy]}]
+}
+
 proc char::sweep {folder_root setups arcs transitions loads tag} {
     set batches {}
+    set group_loads [dict create]
     set windows {}
     set names {}
     foreach {corner setup} $setups {
@@ -621,12 +639,19 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
             foreach side $sides {
                 set transition_index 0
                 foreach transition $transitions {
-                    set name ${tag}_[corners::short $corner]_${arc_index}_${side_index}_$transition_index
+                    set base ${tag}_[corners::short $corner]_${arc_index}_${side_index}_$transition_index
                     set deck [expr {[clocked $sense] ? "clocked_deck" : "timing_deck"}]
-                    lassign [$deck $arc_setup $related $side $transition $loads] text window
-                    lappend batches [list $name $text]
-                    dict set windows $name $window
-                    dict set names $corner $arc_index $side_index $transition_index $name
+                    set group_names {}
+                    set groups [load_groups $loads]
+                    foreach group $groups suffix [lrange {"" _light} 0 [llength $groups]-1] {
+                        set name $base$suffix
+                        lassign [$deck $arc_setup $related $side $transition $group] text window
+                        lappend batches [list $name $text]
+                        dict set windows $name $window
+                        dict set group_loads $name $group
+                        lappend group_names $name
+                    }
+                    dict set names $corner $arc_index $side_index $transition_index $group_names
                     incr transition_index
                 }
                 incr side_index
@@ -644,13 +669,19 @@ proc char::sweep {folder_root setups arcs transitions loads tag} {
             for {set side_index 0} {$side_index < [llength $sides]} {incr side_index} {
                 set rows {}
                 for {set transition_index 0} {$transition_index < [llength $transitions]} {incr transition_index} {
-                    set name [dict get $names $corner $arc_index $side_index $transition_index]
-                    set folder [file join $folder_root $name]
-                    set reader [expr {[clocked $sense] ? "clocked_points" : "batch_points"}]
-                    if {[catch {$reader [dict get $logs $folder] $arc_setup $loads [dict get $windows $name]} points]} {
-                        fail "[regsub {^char: } $points {}] (see $folder/run.log)"
+                    set by_load [dict create]
+                    foreach name [dict get $names $corner $arc_index $side_index $transition_index] {
+                        set folder [file join $folder_root $name]
+                        set reader [expr {[clocked $sense] ? "clocked_points" : "batch_points"}]
+                        if {[catch {$reader [dict get $logs $folder] $arc_setup [dict get $group_loads $name] \
+                                [dict get $windows $name]} group_points]} {
+                            fail "[regsub {^char: } $group_points {}] (see $folder/run.log)"
+                        }
+                        foreach load [dict get $group_loads $name] point $group_points {
+                            dict set by_load $load $point
+                        }
                     }
-                    lappend rows $points
+                    lappend rows [lmap load $loads {dict get $by_load $load}]
                 }
                 dict set results $corner $arc_index $side_index $rows
             }

@@ -28,6 +28,14 @@ proc near {value expected tolerance} {
 }
 
 # GRID
+test load-groups-split {loads a quarter of the greatest and under run apart, each group in grid order} -body {
+    char::load_groups {0.001 0.01 0.1 0.5 0.51 2.0}
+} -result {{0.51 2.0} {0.001 0.01 0.1 0.5}}
+
+test load-groups-few {fewer than four loads, or none light enough, stay in one batch} -body {
+    list [char::load_groups {0.001 0.01 2.0}] [char::load_groups {0.6 0.8 1.0 2.0}]
+} -result {{{0.001 0.01 2.0}} {{0.6 0.8 1.0 2.0}}}
+
 test geometric-1 {a load grid starts and ends exactly at its limits, in equal ratios} -body {
     set points [char::geometric 0.001 0.0876 7]
     set ratios {}

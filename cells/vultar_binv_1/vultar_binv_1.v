@@ -9,7 +9,7 @@ module vultar_binv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.234087, 0.251367);
+        (A => Y) = (0.234097, 0.251307);
     endspecify
 endmodule
 `endcelldefine

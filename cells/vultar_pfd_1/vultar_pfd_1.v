@@ -25,9 +25,9 @@ module vultar_pfd_1 (UP, DN, REF, FB);
 
     specify
         (posedge REF => (UP +: 1'b1)) = (0.192457);
-        (posedge FB => (UP +: 1'b1)) = (0.735407);
+        (posedge FB => (UP +: 1'b1)) = (0.735227);
         (posedge FB => (DN +: 1'b1)) = (0.193067);
-        (posedge REF => (DN +: 1'b1)) = (0.731237);
+        (posedge REF => (DN +: 1'b1)) = (0.731177);
     endspecify
 endmodule
 `endcelldefine

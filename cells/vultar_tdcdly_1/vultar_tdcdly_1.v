@@ -9,7 +9,7 @@ module vultar_tdcdly_1 (Y, A);
     assign Y = A;
 
     specify
-        (A => Y) = (0.147667, 0.144707);
+        (A => Y) = (0.147617, 0.144697);
     endspecify
 endmodule
 `endcelldefine

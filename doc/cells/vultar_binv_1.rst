@@ -132,6 +132,14 @@ have tables. The emitter resistors hold the rating at any load, so the
 search ends at its ceiling of 2 pF, the greatest load of the sizing study.
 The settled output levels come from DC runs of each input state.
 
+Sign-off's arcs check re-simulates the tables and passed every point of
+vultar_binv_1 but one in the run of 2026-12-20: the fall transition at the
+slow corner with a 10 ps input into 2 pF. Its deck steps by up to 0.81 ns
+there and read 901 ps against the table's 947 ps. The same deck with a
+1 ps step reads 938 ps, so the point stands in ``signoff/pending`` as a
+``tool:`` row, and ``live-slow-fall-step`` in ``tests/char.test`` checks it
+against a single fall simulated with a 1 ps step.
+
 .. include:: vultar_binv_1_char.rst
 
 Bipolar headroom
