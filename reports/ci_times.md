@@ -6,11 +6,11 @@ The whole CI run is held to 50 minutes.
 
 | Step | Budget (min) | Measured (min) |
 |---|---|---|
-| layouts, LEF, extraction of all cells | 4 | 0.06 (within) |
-| characterisation at two corners | 12 | 5.49 (within) |
+| layouts, LEF, extraction of all cells | 4 | 0.20 (within) |
+| characterisation at two corners | 12 | 11.51 (within) |
 | routed block | 5 | not run yet |
-| own tests and benches | 4 | 1.01 (within) |
-| signoff run of the library, with faults | 20 | 6.42 (within) |
+| own tests and benches | 4 | 5.77 (OVER) |
+| signoff run of the library, with faults | 20 | 20.14 (OVER) |
 | signoff run of the ring oscillators | 5 | not run yet |
 
-Total of the measured steps: 12.98 min.
+Total of the measured steps: 37.62 min.
