@@ -354,6 +354,12 @@ proc liberty::reader::arc {path text cell pin timing templates time_scale load_s
         }
         dict set arc $kind [values $path $text [lindex $found 0] "$kind from $related to $cell/$pin" $time_scale]
     }
+    foreach kind {rise_transition fall_transition} {
+        set found [find $body group $kind]
+        if {[llength $found]} {
+            dict set arc $kind [values $path $text [lindex $found 0] "$kind from $related to $cell/$pin" $time_scale]
+        }
+    }
     return $arc
 }
 

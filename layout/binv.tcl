@@ -13,21 +13,20 @@ namespace eval vultar {
     set stage(via_inset) 0.35 ;# Metal2 jumper inside a resistor head
     set stage(stub_reach) 1.50 ;# farthest a Y jumper may stand right of R1
 
-    # PMOS diffusion keeps this far from a side edge. sg13g2_slgcp_1 draws
-    # its pSD band 0.16 um past its edge, down to y = 1.76 um, and the pSD
-    # that Magic grows round our diffusion stops at 1.88 um, so a stretched
-    # strip leaves a notch under 0.31 um between the two (pSD.b).
+    # PMOS diffusion keeps this far from a side edge, past mos.tcl's
+    # psd_clear, and is never stretched: sg13g2_slgcp_1's pSD reaches down
+    # to y = 1.76 um, the pSD Magic grows round a stretched strip stops at
+    # 1.88 um, and the notch between them is under 0.31 um (pSD.b).
     set stage(psd_clear) 0.70
 
     # The kit's rppd PCell about its body's lower left corner, and the
     # rules that place it
-    variable rppd
-    set rppd(head_reach) 0.43 ;# each head's Metal1 past its end of the body
-    set rppd(head_depth) 0.30
-    set rppd(head_inset) 0.02
-    set rppd(extblock) 0.20
-    set rppd(extb_psd) 0.31 ;# EXTB.c
-    set rppd(psd_grow) 0.18
+    variable resistor
+    set resistor(head_reach) 0.43 ;# each head's Metal1 past its end of the body
+    set resistor(head_depth) 0.30
+    set resistor(extblock) 0.20
+    set resistor(extb_psd) 0.31 ;# EXTB.c
+    set resistor(psd_grow) 0.18
 
     # Base and emitter metal of the npn13G2 PCell about its origin
     variable npn_metal
@@ -36,12 +35,16 @@ namespace eval vultar {
     set npn_metal(collector_low) 1.01
 }
 
-# Contact cut from y1 to y2 over diffusion, with its Metal1
-proc vultar::contact_cut {kind x y1 y2} {
-    variable rule
-    set half [expr {$rule(cont) / 2.0}]
-    rect ${kind}dc [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect m1 [expr {$x - $half}] [expr {$y1 - $rule(metal_end)}] [expr {$x + $half}] [expr {$y2 + $rule(metal_end)}]
+# Reads the kit's rppd PCell GDS for w and l, unrotated, with its body's
+# lower left corner at (x, y)
+proc vultar::rppd {w l x y} {
+    variable root
+    set name [rppd_name $w $l]
+    set gds [file join $root build npn $name.gds]
+    if {![file exists $gds]} {
+        error "vultar::rppd: $gds is missing; run make build/npn/$name.gds first"
+    }
+    place_readonly $name $gds $x $y
 }
 
 # SHUNT AND Q1 BASE STRIP
@@ -254,7 +257,7 @@ proc vultar::output_stage {params x_pad lower_right} {
     variable T
     variable rule
     variable stage
-    variable rppd
+    variable resistor
     variable npn_metal
     dict with params {}
     set plan [binv_plan $params]
@@ -262,7 +265,7 @@ proc vultar::output_stage {params x_pad lower_right} {
 
     # R1 IN THE LOWER LEFT, clear of the input stage's pSD
     set w1 [expr {$w_re * $nx_up}]
-    set x_r1 [snap [expr {$lower_right + $rppd(psd_grow) + $rppd(extb_psd) + $rppd(extblock)}]]
+    set x_r1 [snap [expr {$lower_right + $resistor(psd_grow) + $resistor(extb_psd) + $resistor(extblock)}]]
     rppd $w1 $l_re $x_r1 $stage(y_re)
 
     # SHUNT STRIP IN THE UPPER LEFT
@@ -274,8 +277,8 @@ proc vultar::output_stage {params x_pad lower_right} {
         - $rule(cont) / 2.0 - $rule(diff_cont)}]
     set strip [shunt_strip [snap $x0] $l [dict get $plan shunt] [dict get $plan base1] $x_pad]
     set b1_columns [dict get $strip b1]
-    set r1_low [expr {$stage(y_re) - $rppd(head_reach) + $rppd(head_depth) / 2.0}]
-    set r1_high [expr {$stage(y_re) + $l_re + $rppd(head_reach) - $rppd(head_depth) / 2.0}]
+    set r1_low [expr {$stage(y_re) - $resistor(head_reach) + $resistor(head_depth) / 2.0}]
+    set r1_high [expr {$stage(y_re) + $l_re + $resistor(head_reach) - $resistor(head_depth) / 2.0}]
 
     # Y down from the bar to R1's Y head: on a Y column of the strip over
     # R1, or else on the bar clear of every column and of the B1 jumpers,
@@ -299,8 +302,8 @@ proc vultar::output_stage {params x_pad lower_right} {
         binv_fail "no place on the Y bar from [format %.3f $x_r1] to [format %.3f $reach] um keeps clear of the shunt strip's columns"
     }
     if {$x_y > $x_r1 + $w1 - 0.17} {
-        rect m1 [expr {$x_r1 + $w1 - 0.10}] [expr {$r1_low - $rppd(head_depth) / 2.0}] \
-            [expr {$x_y + 0.15}] [expr {$r1_low + $rppd(head_depth) / 2.0}]
+        rect m1 [expr {$x_r1 + $w1 - 0.10}] [expr {$r1_low - $resistor(head_depth) / 2.0}] \
+            [expr {$x_y + 0.15}] [expr {$r1_low + $resistor(head_depth) / 2.0}]
     }
     via1 $x_y $stage(y_bar)
     wire m2 0.20 $x_y $stage(y_bar) $x_y $r1_low
@@ -318,7 +321,7 @@ proc vultar::output_stage {params x_pad lower_right} {
     set nwell_right [expr {$ring_right + $T(npn_clearance)}]
 
     # E1 from the first emitter strip to R1's upper head, B1 to Q1's base
-    set e_half [expr {$rppd(head_depth) / 2.0}]
+    set e_half [expr {$resistor(head_depth) / 2.0}]
     rect m1 [expr {$x_r1 + $w1 - 0.10}] [expr {$r1_high - $e_half}] \
         [expr {$q1 + $npn_metal(emitter_half)}] [expr {$r1_high + $e_half}]
     wire m1 0.24 [lindex $b1_columns 0] $stage(y_base) [expr {$q1 - $npn_metal(base_half) + 0.10}] $stage(y_base)
@@ -327,7 +330,7 @@ proc vultar::output_stage {params x_pad lower_right} {
     # R2 next to Q2's ring, then the AN jumper, the NOR and its decap in the
     # lower half; the feedback inverter over R2 in the upper half
     set w2 [expr {$w_re * $nx_down}]
-    set x_r2 [snap [expr {$ring_right + $rppd(extb_psd) + $rppd(extblock)}]]
+    set x_r2 [snap [expr {$ring_right + $resistor(extb_psd) + $resistor(extblock)}]]
     rppd $w2 $l_re $x_r2 $stage(y_re)
     set r2_low $r1_low
     set r2_high $r1_high
@@ -352,7 +355,7 @@ proc vultar::output_stage {params x_pad lower_right} {
     via1 $x_an $stage(y_an)
 
     lassign [dict get $plan base2] units fp_2 fn_2
-    set nor_x0 [expr {max($x_r2 + $w2 + $rppd(extblock) + $rppd(extb_psd) + $rppd(psd_grow), $x_an + 0.40)}]
+    set nor_x0 [expr {max($x_r2 + $w2 + $resistor(extblock) + $resistor(extb_psd) + $resistor(psd_grow), $x_an + 0.40)}]
     set nor [base_nor [snap $nor_x0] $l $units $fp_2 $fn_2 $l_decap]
 
     # B2 from the NOR's first PMOS contact to Q2's base

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] .. tech template.tcl]
+
 namespace eval vultar {
     # Sizes in um. A width is the device's total; wide devices are folded.
     variable binv_defaults {
@@ -23,15 +25,12 @@ namespace eval vultar {
     }
 
     # Widest finger of each row; the input inverter's pad above its PMOS
-    # leaves that row 0.91 um
-    variable binv_rows {
-        p      1.12
-        n      0.74
-        p_pad  0.91
-        n_y    0.53
-    }
-
-    variable binv_grid 0.005
+    # shortens that row
+    variable mos_row
+    variable binv_rows [dict create \
+        p [expr {round(1000 * ($mos_row(p_top_max) - $mos_row(p_bottom))) / 1000.0}] \
+        n [expr {round(1000 * ($mos_row(n_top) - $mos_row(n_bottom_min))) / 1000.0}] \
+        p_pad [expr {round(1000 * ($mos_row(y_above_max) - $mos_row(above_gap) - $mos_row(p_bottom))) / 1000.0}]]
     variable binv_min_width 0.30   ;# least diffusion that holds a contact: Cnt.a and twice Cnt.c
     variable binv_min_length 0.13
     variable binv_nx_max 4
@@ -43,12 +42,6 @@ namespace eval vultar {
 
 proc vultar::binv_fail {message} {
     error "vultar::binv: $message"
-}
-
-proc vultar::binv_on_grid {value} {
-    variable binv_grid
-    set steps [expr {$value / $binv_grid}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
 }
 
 proc vultar::binv_check {params} {
@@ -80,7 +73,7 @@ proc vultar::binv_check {params} {
         if {![string is double -strict $value]} {
             binv_fail "$key = $value is not a number"
         }
-        if {![binv_on_grid $value]} {
+        if {![on_grid $value]} {
             binv_fail "$key = $value um is off the 0.005 um grid"
         }
         if {[string match w_m* $key] && $value < $binv_min_width - 1e-9} {
@@ -102,6 +95,19 @@ proc vultar::binv_check {params} {
     binv_plan $params
 }
 
+# Name of the rppd cell that layout/rppd.py writes for w and l in um
+proc vultar::rppd_name {w l} {
+    set words {}
+    foreach value [list $w $l] {
+        set text [format %.3f $value]
+        if {[string index $text end] eq "0"} {
+            set text [string range $text 0 end-1]
+        }
+        lappend words [string map {. p} $text]
+    }
+    return rppd_w[lindex $words 0]_l[lindex $words 1]
+}
+
 # FOLDING
 # A pair of strips with common gates gets the fewest fingers that keep both
 # within their rows, each finger on the grid
@@ -112,7 +118,7 @@ proc vultar::binv_fingers {name w_p p_max w_n n_max} {
     for {set nf $least} {$nf < $least + 8} {incr nf} {
         set finger_p [expr {double($w_p) / $nf}]
         set finger_n [expr {double($w_n) / $nf}]
-        if {[binv_on_grid $finger_p] && [binv_on_grid $finger_n]
+        if {[on_grid $finger_p] && [on_grid $finger_n]
                 && $finger_p >= $binv_min_width - 1e-9 && $finger_n >= $binv_min_width - 1e-9} {
             return [list $nf [expr {round($finger_p * 1000) / 1000.0}] [expr {round($finger_n * 1000) / 1000.0}]]
         }

@@ -1,19 +1,6 @@
 source [file join [file dirname [info script]] vultar.tcl]
 
 namespace eval vultar {
-    # Rows of the lower half, as in the kit's cells. The upper half is their
-    # mirror about the middle rail.
-    variable mos_row
-    array set mos_row {
-        n_top        1.33
-        n_bottom_min 0.59
-        p_bottom     2.06
-        p_top_max    3.18
-        y_between    1.695
-        above_gap    0.29
-        y_above_max  3.26
-    }
-
     variable mos_rule
     array set mos_rule {
         diff_space   0.21
@@ -27,6 +14,10 @@ namespace eval vultar {
     # 0.56 um to a side edge is stretched to it, and a PMOS gate keeps 0.68 um.
     variable psd_stretch 0.56
     variable psd_gate    0.68
+
+    # sg13g2_slgcp_1 draws its pSD 0.16 um past its edge, so an unstretched
+    # PMOS diffusion keeps 0.18 + 0.31 + 0.16 um from a side edge.
+    variable psd_clear   0.65
 
     variable inverter_defaults {
         half    low
@@ -426,8 +417,14 @@ proc vultar::mos_frame {width args} {
         }
     }
 
+    variable psd_clear
     foreach rect $pmos {
         lassign $rect x1 y1 x2 y2
+        foreach gap [list $x1 [expr {$width - $x2}]] {
+            if {$gap >= $psd_stretch - 1e-9 && $gap < $psd_clear - 1e-9} {
+                error "vultar::mos_frame: a PMOS diffusion [format %.3f $gap] um from a side edge is neither stretched to it (under $psd_stretch um) nor $psd_clear um clear of it (pSD.b)"
+            }
+        }
         if {$x1 < $psd_stretch - 1e-9} {
             rect pdiff $T(edge_diff) $y1 $x1 $y2
         }

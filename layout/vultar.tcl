@@ -48,16 +48,6 @@ proc vultar::erase_rect {type x1 y1 x2 y2} {
     erase $type
 }
 
-proc vultar::on_grid {value} {
-    variable T
-    set steps [expr {$value / $T(grid)}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
-}
-
-proc vultar::snap {value} {
-    variable T
-    return [expr {round($value / $T(grid)) * $T(grid)}]
-}
 
 # Horizontal or vertical wire of the given width between two points
 proc vultar::wire {layer width x1 y1 x2 y2} {
@@ -94,11 +84,7 @@ proc vultar::pcont {x y} {
 # uncontacted diffusion between two gates. Returns a dict of item centres.
 proc vultar::strip {kind x0 ylo yhi items} {
     variable rule
-    if {$kind eq "n"} {
-        lassign {ndiff ndc} diff contact
-    } else {
-        lassign {pdiff pdc} diff contact
-    }
+    set diff ${kind}diff
     set width [expr {$yhi - $ylo}]
     if {$width < $rule(min_width) - 1e-9} {
         error "vultar::strip: width [format %.3f $width] um is under the kit's [format %.2f $rule(min_width)] um"
@@ -145,12 +131,18 @@ proc vultar::strip {kind x0 ylo yhi items} {
     set clo [expr {$ylo + $rule(diff_cont)}]
     set chi [expr {$yhi - $rule(diff_cont)}]
     foreach centre $contacts {
-        rect m1 [expr {$centre - $rule(cont) / 2.0}] [expr {$clo - $rule(metal_end)}] \
-            [expr {$centre + $rule(cont) / 2.0}] [expr {$chi + $rule(metal_end)}]
-        rect $contact [expr {$centre - $rule(cont) / 2.0}] $clo [expr {$centre + $rule(cont) / 2.0}] $chi
+        contact_cut $kind $centre $clo $chi
     }
     dict set centres right $x1
     return $centres
+}
+
+# Contact cut from y1 to y2 over diffusion, with its Metal1
+proc vultar::contact_cut {kind x y1 y2} {
+    variable rule
+    set half [expr {$rule(cont) / 2.0}]
+    rect m1 [expr {$x - $half}] [expr {$y1 - $rule(metal_end)}] [expr {$x + $half}] [expr {$y2 + $rule(metal_end)}]
+    rect ${kind}dc [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Vertical poly between two heights, one gate length wide
@@ -222,31 +214,6 @@ proc vultar::place_readonly {name gds x y} {
     box 0 0 0 0
     getcell $name child 0 0 parent [fmt $x] [fmt $y]
     select clear
-}
-
-# Name of the rppd cell that layout/rppd.py writes for w and l in um
-proc vultar::rppd_name {w l} {
-    set words {}
-    foreach value [list $w $l] {
-        set text [format %.3f $value]
-        if {[string index $text end] eq "0"} {
-            set text [string range $text 0 end-1]
-        }
-        lappend words [string map {. p} $text]
-    }
-    return rppd_w[lindex $words 0]_l[lindex $words 1]
-}
-
-# Reads the kit's rppd PCell GDS for w and l, unrotated, with its body's
-# lower left corner at (x, y)
-proc vultar::rppd {w l x y} {
-    variable root
-    set name [rppd_name $w $l]
-    set gds [file join $root build npn $name.gds]
-    if {![file exists $gds]} {
-        error "vultar::rppd: $gds is missing; run make build/npn/$name.gds first"
-    }
-    place_readonly $name $gds $x $y
 }
 
 # The middle rail is cut over the emitter strips of a device at x with nx emitters

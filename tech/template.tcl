@@ -48,4 +48,30 @@ namespace eval vultar {
         bridge_leg      0.40
         bridge_space    0.24
     }
+
+    # Rows of the lower half, as in the kit's cells. The upper half is their
+    # mirror about the middle rail.
+    variable mos_row
+    array set mos_row {
+        n_top        1.33
+        n_bottom_min 0.59
+        p_bottom     2.06
+        p_top_max    3.18
+        y_between    1.695
+        above_gap    0.29
+        y_above_max  3.26
+    }
+}
+
+# GRID
+
+proc vultar::on_grid {value} {
+    variable T
+    set steps [expr {$value / $T(grid)}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc vultar::snap {value} {
+    variable T
+    return [expr {round($value / $T(grid)) * $T(grid)}]
 }

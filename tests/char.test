@@ -765,27 +765,16 @@ test live-5 {max_capacitance is the search ceiling, or an npn13G2 passes 3.5 mA 
 # 2 pF; the same deck with a 1 ps step reads 938 ps. Its row in
 # signoff/pending starts with 'tool:', and this run stands in: one fall from
 # rest, A high, low, then high again, with a 1 ps step.
-proc liberty_table_value {path cell kind row column} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set start [string first "cell ($cell)" $text]
-    set table [string first "$kind (" $text $start]
-    set values [string first "values (" $text $table]
-    set end [string first ");" $text $values]
-    if {$start < 0 || $table < 0 || $values < 0 || $end < 0} {
-        error "$path has no $kind table for $cell"
-    }
-    set rows [regexp -all -inline {"[^"]*"} [string range $text $values $end]]
-    set words [regexp -all -inline {[^", ]+} [lindex $rows $row]]
-    return [lindex $words $column]
-}
-
 test live-slow-fall-step {the slow fall transition at 10 ps and 2 pF is within 5% of a single fall run with a 1 ps step} -body {
     set corner slow_1p08V_125C
     set vdd [corners::get $corner vdd]
     set liberty [file join $root build lib vultar_$corner.lib]
-    set table [liberty_table_value $liberty vultar_binv_1 fall_transition 0 6]
+    source [file join $root char liberty_read.tcl]
+    set arc [lindex [dict get [liberty::read $liberty vultar_binv_1] Y arcs] 0]
+    set table [lindex [dict get $arc fall_transition] 0 end]
+    if {[lindex [dict get $arc index_1] 0] != 0.01 || [lindex [dict get $arc index_2] end] != 2.0} {
+        error "the slow table's corner is not 10 ps and 2 pF"
+    }
     set ramp [expr {0.01 / 0.6}]
     set text "* vultar_binv_1 single fall\n[corners::models $corner [spice::kit]].include [live_netlist]\n"
     append text "XDUT A Y VDD VSS vultar_binv_1\nVVDD VDD 0 $vdd\nVVSS VSS 0 0\nCY Y 0 2p\n"

@@ -111,9 +111,10 @@ test bad-6 {a netlist without XQ2 fails} -body {
 } -returnCodes error -match glob -result {drive: vultar_binv_1 in *no_q2.sp has no npn13G2 named XQ2, which the collector probes need}
 
 test bad-7 {a LEF without the macro, and one with a garbled SIZE, fail} -body {
+    set good [write_case one_macro.lef "MACRO vultar_binv_1\n  SIZE 18.24 BY 7.56 ;\nEND vultar_binv_1\n"]
     set lef [write_case garbled.lef "MACRO vultar_binv_1\n  SIZE 18.24 BY 7.5.6 ;\nEND vultar_binv_1\n"]
-    list [catch {drive::area $lef sg13g2_buf_8} message] $message [catch {drive::area $lef vultar_binv_1} message] $message
-} -match glob -result {1 {drive: *garbled.lef has no SIZE of MACRO sg13g2_buf_8} 1 {drive: *garbled.lef: unreadable SIZE of vultar_binv_1: SIZE 18.24 BY 7.5.6 ;}}
+    list [catch {drive::area $good sg13g2_buf_8} message] $message [catch {drive::area $lef vultar_binv_1} message] $message
+} -match glob -result {1 {drive: *one_macro.lef has no SIZE of MACRO sg13g2_buf_8} 1 {drive: *garbled.lef: unreadable SIZE of vultar_binv_1: SIZE 18.24 BY 7.5.6 ;}}
 
 # GREATEST CURRENT
 test greatest-1 {the greatest is picked with unequal values in both orders} -body {
@@ -173,21 +174,10 @@ test supply-2 {a table without the typical corner's row fails} -body {
     drive::supply_figures [supply_case no_row.rst {"* - typ_1p20V_25C" "* - typ_1p21V_25C"}] typ_1p20V_25C
 } -returnCodes error -match glob -result {drive: *no_row.rst has no row of typ_1p20V_25C}
 
-# Width of a macro read straight from its SIZE line
-proc lef_width {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY" $text all width]} {
-        error "no SIZE of $cell in $path"
-    }
-    return $width
-}
-
 test area-1 {areas are width times height of the LEF's SIZE} -body {
     list [format %.4f [drive::area [file join $root lef vultar.lef] vultar_binv_1]] \
         [format %.4f [drive::area [file join [spice::kit] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] sg13g2_buf_8]]
-} -result [list [format %.4f [expr {[lef_width [file join $root lef vultar.lef] vultar_binv_1] * 7.56}]] \
+} -result [list [format %.4f [expr {[lindex [dict get [liberty::lef_sizes [file join $root lef vultar.lef]] vultar_binv_1] 0] * 7.56}]] \
     [format %.4f [expr {6.24 * 3.78}]]]
 
 test run-1 {the caption names the make target, the commit and the kind of netlist} -body {

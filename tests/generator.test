@@ -28,19 +28,13 @@ set corners [list \
 
 # HELPERS
 
-# vultar.tcl asks Magic for its technology when sourced. A child interpreter
-# answers for Magic, so that the PCell names come from vultar::rppd_name.
-set names [interp create]
-$names eval {proc tech {args} {return ihp-sg13g2}}
-$names eval [list source [file join $root layout vultar.tcl]]
-
 # PCell GDS files that a parameter set places, relative to the project
 proc pcell_files {parameters} {
     set params [dict merge $vultar::binv_defaults $parameters]
     dict with params {}
     set files [list build/npn/npn13G2_nx${nx_up}_${nx_down}.gds]
     foreach nx [list $nx_up $nx_down] {
-        lappend files build/npn/[$::names eval [list vultar::rppd_name [expr {$w_re * $nx}] $l_re]].gds
+        lappend files build/npn/[vultar::rppd_name [expr {$w_re * $nx}] $l_re].gds
     }
     return [lsort -unique $files]
 }
@@ -275,5 +269,4 @@ foreach {name description parameters} $corners {
     file delete [corner_gds $name]
 }
 file delete -force $scratch
-interp delete $names
 cleanupTests

@@ -360,6 +360,28 @@ test magic-drc-sliver {a Metal1 sliver under M1.a stops vultar::finish and leave
     file delete [cell_gds test_drc_sliver]
 } -match glob -result {1 0 {layout: *drc_metal1_sliver.tcl: magic drc: 1 errors in test_drc_sliver, so no GDS was written}}
 
+# Exit code and layout: line of vultar::mos_frame on a cell 4.80 um wide with
+# one PMOS diffusion the given gap from its right edge
+proc frame_gap {gap} {
+    global root scratch magic
+    set script [file join $scratch frame_gap.tcl]
+    set handle [open $script w]
+    puts $handle "source [list [file join $root layout mos.tcl]]"
+    puts $handle "vultar::mos_start test_frame_gap"
+    puts $handle "vultar::mos_frame 4.80 pmos {{1.00 2.06 [expr {4.80 - $gap}] 2.90}} vdd_index 1 vss_index 2"
+    close $handle
+    lassign [run_tool {*}$magic [file join $root layout run.tcl] $script] code output
+    return [list $code [message_line $output layout:]]
+}
+
+test mos-frame-psd-band {a PMOS diffusion just under psd_clear from a side edge, and not stretched, stops the frame} -body {
+    frame_gap 0.645
+} -match glob -result {1 {*a PMOS diffusion 0.645 um from a side edge is neither stretched to it (under 0.56 um) nor 0.65 um clear of it (pSD.b)*}}
+
+test mos-frame-psd-clear {a PMOS diffusion psd_clear from a side edge, or just under psd_stretch, is drawn} -body {
+    list [lindex [frame_gap 0.65] 0] [lindex [frame_gap 0.555] 0]
+} -result {0 0}
+
 test magic-truncated-npn {a truncated npn13G2 GDS stops make views and leaves no GDS or LEF} -setup {
     need_views
     set folder [project_copy truncated]

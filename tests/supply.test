@@ -154,6 +154,13 @@ test liberty-2 {the kit's own Liberty reads the same way} -body {
         [lindex [dict get $arc index_1] 0] [lindex [dict get $arc index_2] end]
 } -result {4.8 A 7 0.0186 4.8}
 
+# Values copied from the first row of the kit's sg13g2_buf_16 tables
+test liberty-transitions {rise and fall transition tables are read under their own names} -body {
+    set path [file join [spice::kit] libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set arc [lindex [dict get [liberty::read $path sg13g2_buf_16] X arcs] 0]
+    list [lindex [dict get $arc rise_transition] 0 end] [lindex [dict get $arc fall_transition] 0 end]
+} -result {1.22662 0.922328}
+
 test liberty-3 {picoseconds and femtofarads are read as ns and pF} -body {
     set path [liberty_case units {{time_unit : "1ns"} {time_unit : "1ps"} {(1,pf)} {(1,ff)}}]
     set outputs [liberty::read $path vultar_binv_1]

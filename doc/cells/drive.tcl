@@ -30,8 +30,7 @@ namespace eval drive {
     }
 }
 
-source [file join $drive::root char char.tcl]
-source [file join $drive::root char cells.tcl]
+source [file join $drive::root char liberty.tcl]
 source [file join $drive::root doc cells char_figures.tcl]
 corners::load [file join $drive::root signoff vultar.limits.toml]
 
@@ -42,7 +41,7 @@ proc drive::fail {message} {
 # Runs a script of another tool's procedures in the caller, its errors under our name
 proc drive::guarded {script} {
     if {[catch {uplevel 1 $script} result]} {
-        fail [regsub {^(char|char_figures): } $result {}]
+        fail [regsub {^(char|char_figures|liberty): } $result {}]
     }
     return $result
 }
@@ -119,21 +118,12 @@ proc drive::check_bipolars {path} {
 
 # Width times height of a macro in a LEF, in um2
 proc drive::area {path macro} {
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        set words [regexp -all -inline {[^\s;]+} $line]
-        if {[lindex $words 0] eq "MACRO"} {
-            set inside [expr {[lindex $words 1] eq $macro}]
-        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
-            lassign $words key width by height
-            if {$by ne "BY" || ![string is double -strict $width] || ![string is double -strict $height]
-                    || $width <= 0 || $height <= 0} {
-                fail "$path: unreadable SIZE of $macro: [string trim $line]"
-            }
-            return [expr {$width * $height}]
-        }
+    set sizes [guarded {liberty::lef_sizes $path}]
+    if {![dict exists $sizes $macro]} {
+        fail "$path has no SIZE of MACRO $macro"
     }
-    fail "$path has no SIZE of MACRO $macro"
+    lassign [dict get $sizes $macro] width height
+    return [expr {$width * $height}]
 }
 
 # Peak VDD and VSS current of each compared cell at one corner, read from the

@@ -109,7 +109,7 @@ and requires a check or one of our tests to fail.
 
 | Path | Contents |
 |---|---|
-| `tech/` | template constants (`template.tcl`) and the site LEF |
+| `tech/` | template constants, the MOS row table and the grid helpers (`template.tcl`) and the site LEF |
 | `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
