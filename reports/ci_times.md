@@ -6,11 +6,11 @@ The whole CI run is held to 50 minutes.
 
 | Step | Budget (min) | Measured (min) |
 |---|---|---|
-| layouts, LEF, extraction of all cells | 4 | 0.20 (within) |
-| characterisation at two corners | 12 | 11.51 (within) |
+| layouts, LEF, extraction of all cells | 4 | 0.15 (within) |
+| characterisation at two corners | 12 | 12.26 (OVER) |
 | routed block | 5 | not run yet |
-| own tests and benches | 4 | 5.77 (OVER) |
-| signoff run of the library, with faults | 20 | 20.14 (OVER) |
+| own tests and benches | 4 | 6.99 (OVER) |
+| signoff run of the library, with faults | 20 | 23.37 (OVER) |
 | signoff run of the ring oscillators | 5 | not run yet |
 
-Total of the measured steps: 37.62 min.
+Total of the measured steps: 42.78 min.
