@@ -20,6 +20,17 @@ SUPPLY   := $(CORNERS:%=build/reports/supply_%.csv)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR     := char/char.tcl char/spice.tcl char/corners.tcl char/cells.tcl signoff/vultar.limits.toml
 
+# Every goal but clean first installs what packages.txt lists, or stops with
+# one line naming the missing tool
+ifeq ($(MAKELEVEL),0)
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+TOOLS_MISSING := $(shell sh tech/tools.sh)
+ifneq ($(TOOLS_MISSING),)
+$(error $(TOOLS_MISSING))
+endif
+endif
+endif
+
 .PHONY: all views timed-views lef characterise timed-characterise commit-views test unit signoff pending clean
 .DELETE_ON_ERROR:
 

@@ -66,8 +66,15 @@ On a fresh machine of the project's kind, from the project's root:
     make          # builds every view: npn13G2 PCell GDS, cell layouts, LEF, Liberty, Verilog
     make test     # runs the project's tests and the sign-off
 
-`.ci/run` does the same on two cores, after installing the Debian packages it
-needs, and writes `reports/ci_times.md`.
+Both commands first run `tech/tools.sh`, which reads `packages.txt`, the one
+list of the Debian packages the project uses (tcl, make, patch, util-linux,
+git and gnuplot-nox) and of the tools that come with the machine image
+(Magic, KLayout, ngspice, Netgen, OpenROAD and `signoff`). Run as root, it
+installs the missing Debian packages with `apt-get`. A tool it cannot get
+stops the command with one line that names it, for example
+`tools: gnuplot missing; install with: apt-get install gnuplot-nox`.
+`.ci/run` runs the same script, then the same two commands on two cores, and
+writes `reports/ci_times.md`.
 
 Magic exits 0 after most errors, so every step that runs it passes its log
 through `layout/magic_log.tcl`, which fails on an unreadable GDS, an unknown
@@ -83,7 +90,7 @@ finds nothing.
 | Magic 8.3 with the kit's tech file | cell layout (`layout/`, `cells/`) and the LEF writer (`lef/`) |
 | KLayout with the kit's SG13_dev PCells | the npn13G2 and rppd PCell GDS (`layout/npn13g2.py`, `layout/rppd.py`) |
 | ngspice 45 | characterisation (`char/`), benches (`benches/`) and studies |
-| gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`, `make drive`) |
+| gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`, `make drive`) and their tests |
 | tclsh 8.6 with tcltest | the project's tests (`tests/`) |
 
 The kit is `ihp-sg13g2` under `$PDK_ROOT` (default `/opt/pdk`).
@@ -109,7 +116,8 @@ and requires a check or one of our tests to fail.
 
 | Path | Contents |
 |---|---|
-| `tech/` | template constants, the MOS row table and the grid helpers (`template.tcl`) and the site LEF |
+| `tech/` | template constants, the MOS row table and the grid helpers (`template.tcl`), the site LEF and the tool check (`tools.sh`) |
+| `packages.txt` | the Debian packages and machine tools the project uses, read by the Makefile and `.ci/run` |
 | `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer and the committed `vultar.lef` |
