@@ -21,6 +21,13 @@ the supply bench, which is now built, and stand in the first table too. So
 do R13, R14, R18, R19 and R22, which the emitter resistors, the internal drive
 of the output stage and the generator's edge rules answer.
 
+A review of the landed library ran it as a new user would, routed every
+cell in a scratch block, ran independent benches and planted a random draw of
+deliberate breaks. Its four findings on the plan, R23 to R26, stand in the
+first table. The breaks that no test caught each have a test of their own
+now (``tests/char.test``, ``tests/clocked.test``, ``tests/liberty.test``,
+``tests/lef_view.test``, ``tests/ci_times.test`` and ``tests/review.test``).
+
 The coverage column reflects the pending list and the sign-off run of
 2026-12-20 (``signoff run signoff/vultar.toml``, SIGNOFF OPEN).
 
@@ -315,6 +322,52 @@ Findings of the plan review and the first cell
        and vultar_tdcdly_1's first inverter moved 0.02 um in.
      - Sign-off's abutment check with those neighbours.
 
+   * - R23
+     - vultar_pfd_1 in a scratch block of every cell. Its FB pin, a 0.16 um
+       Metal1 bar with obstructions 0.18 to 0.20 um away, had no access
+       point on rows whose origin has y mod 0.48 um of 0.30 or 0.06 um, and
+       detailed routing stopped with DRT-0073 unless the PFD was held by hand
+       on the other rows. Sign-off's routed check passed the hand-placed
+       block.
+     - high
+     - Every signal pin has an access point at each of the 7 x phases and
+       8 y phases of a vultar_dh row, in R0 and MX, with the core origin on
+       the 0.06 um grid. The PFD's pins are redrawn.
+     - ``tests/pin_access.test``, which runs OpenROAD's ``pin_access`` over
+       every cell at every phase and both flips, and the fault
+       ``pfd_fb_old``, which restores the old FB shape and must fail it.
+   * - R24
+     - The same block reported 0 antenna violations, but the LEF carried no
+       ANTENNAGATEAREA or ANTENNADIFFAREA, so no vultar pin was checked.
+     - medium
+     - The LEF writer gives every signal pin both areas, measured from the
+       layout.
+     - ``tests/antenna.test``, which compares one input's gate area with a
+       hand sum of W x L and one output's diffusion area with the drawn
+       diffusion, and the LEF check in ``lef/check_view.tcl``, which fails on
+       a signal pin without its area.
+   * - R25
+     - A line of 16 vultar_tdcdly_1 on extracted netlists, each loaded by the
+       next. Rise and fall differed by 2.93% at slow and 2.10% at fast,
+       where the bench loaded by four elements printed 0.21% and 0.03%, and
+       the row bound the typical corner only.
+     - medium
+     - ``benches/tdc_edges.sp`` loads the element with the next element and
+       the sampler that reads it (sg13g2_dfrbp_1's D input), and the row
+       binds at every corner. The datasheet compares the line with lines of
+       sg13g2_buf_1 and of sg13g2_inv_1 pairs.
+     - Spec rows ``tdc_match`` at typ, slow and fast.
+   * - R26
+     - ``make test`` on a fresh machine of the project's kind. gnuplot was
+       installed only by ``.ci/run``, 15 of 20 datasheet tests failed without
+       naming it, and sign-off never ran.
+     - medium
+     - ``packages.txt`` is the one package list, read by the Makefile and by
+       ``.ci/run`` through ``tech/tools.sh``, which installs what is missing
+       or stops with one line naming it.
+     - ``tests/tools.test``, which hides gnuplot from PATH in a copy and
+       expects that line from ``make`` and ``make test``.
+
 Cases of the second review of the plan
 --------------------------------------
 
@@ -390,9 +443,11 @@ loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
        (case 4), which is the peak VDD current of 2.27 mA times 10 ohm.
      - holds
      - The plan has dropped the rule (Design review of the architecture,
-       R21). Droop and bounce are held by ``vultar:spec:binv_droop`` and
-       ``vultar:spec:binv_bounce`` (pending), and their hand calculation is
-       the peak supply current times 10 ohm, which is not built yet.
+       R21). Droop and bounce are held by the spec rows ``binv_droop`` and
+       ``binv_bounce`` at max_capacitance and every corner, and the hand
+       calculation, the peak supply current times 10 ohm, is
+       ``supply::droop_check`` in ``tests/supply.test`` (R21). Every
+       datasheet states the decap its cell draws and its capacitance at VDD.
    * - Case 4. Supply current and droop are checked at a middle input
        slope and not at the worst one.
      - At the fast corner, 85 fF and 10 ohm in each lead, the peak VDD
@@ -407,16 +462,16 @@ loads: typ is tt and typ at 1.20 V and 25 C, slow is ss and wcs at 1.08 V and
        rating fails all four limits. Run
        ``study/review/case4_supply.sp`` (fast).
      - holds, with a small effect at 85 fF
-     - ``vultar:spec:binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
-       ``binv_bounce`` (pending), whose rows name the worst input transition
-       of the Liberty grid.
+     - Spec rows ``binv_ipeak_vdd``, ``binv_ipeak_vss``, ``binv_droop`` and
+       ``binv_bounce``, which the supply bench (``benches/supply.tcl``) holds
+       at the worst input transition of the Liberty grid, both output edges
+       and every corner.
    * - Case 5. No limit checks that the PFD has no dead zone at its rated
        load.
-     - Not simulated, because the PFD is not built. Its description must
-       carry a bench at max_capacitance and every corner that requires
-       full-level UP and DN pulses at zero phase error and a width
-       difference that follows small errors of both signs.
-     - not built yet
-     - ``vultar:spec:pfd_*`` (pending, rows ``pfd_up_level``,
-       ``pfd_dn_level``, ``pfd_lead`` and ``pfd_lag``) and
-       ``project:cell:vultar_pfd_1``.
+     - Not simulated in this review, because the PFD was not built then.
+       vultar_pfd_1 now has the bench the case asked for
+       (``benches/pfd_dead_zone.sp``), at max_capacitance on UP and DN and
+       at every corner.
+     - answered by the PFD's bench
+     - Spec rows ``pfd_up_level``, ``pfd_dn_level``, ``pfd_dead_zone``,
+       ``pfd_lead`` and ``pfd_lag``.
