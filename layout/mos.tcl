@@ -19,6 +19,11 @@ namespace eval vultar {
     # PMOS diffusion keeps 0.18 + 0.31 + 0.16 um from a side edge.
     variable psd_clear   0.65
 
+    # The pSD round a PMOS gate also keeps pSD.b from sg13g2_slgcp_1's, which
+    # reaches 0.08 um higher in a flipped row, so the gate keeps 0.30 + 0.31
+    # + 0.16 um from a side edge.
+    variable psd_gate_clear 0.77
+
     variable inverter_defaults {
         half    low
         x       0.36
@@ -456,4 +461,117 @@ proc vultar::mos_frame {width args} {
     pin VDD 0 [expr {$T(vdd_y) - $half}] 1.0 [expr {$T(vdd_y) + $half}] $vdd_index inout power
     pin VSS 0 [expr {-$half}] 1.0 $half $vss_index inout ground
     pin VSS 0 [expr {$T(height) - $half}] 1.0 [expr {$T(height) + $half}] $vss_index inout ground
+}
+
+# DECAP
+
+# MOS capacitor in one row of a half: a strip with a contact at each end and
+# one gate between them. The contacts go to the row's own rail (VDD for a
+# PMOS, the half's VSS rail for an NMOS), and the gate is contacted beyond
+# the strip's inner edge, toward the other row, for the cell to strap to
+# the opposite rail.
+proc vultar::decap_strip {args} {
+    variable T
+    variable rule
+    variable mos_rule
+    variable mos_row
+    variable psd_gate_clear
+    set defaults {kind p half low x 0.15 width 0.42 length 0.13 pad_x {}}
+    set params [dict merge $defaults $args]
+    mos_check decap_strip $defaults [dict remove $params kind half pad_x] {x width length} {width} {length}
+    dict with params {}
+    if {$kind ni {n p}} {
+        error "vultar::decap_strip: kind = $kind must be n or p"
+    }
+    if {$half ni {low high}} {
+        error "vultar::decap_strip: half = $half must be low or high"
+    }
+    if {$kind eq "p"} {
+        mos_limit decap_strip width [expr {$mos_row(p_top_max) - $mos_row(p_bottom)}] $params
+        lassign [mos_band $half $mos_row(p_bottom) [expr {$mos_row(p_bottom) + $width}]] lo hi
+        set inner [mos_y $half $mos_row(p_bottom)]
+        set rail $T(vdd_y)
+    } else {
+        mos_limit decap_strip width [expr {$mos_row(n_top) - $mos_row(n_bottom_min)}] $params
+        lassign [mos_band $half [expr {$mos_row(n_top) - $width}] $mos_row(n_top)] lo hi
+        set inner [mos_y $half $mos_row(n_top)]
+        set rail [expr {$half eq "low" ? $T(vss_low_y) : $T(vss_high_y)}]
+    }
+    set centres [strip $kind $x $lo $hi [list {c left} [list g gate $length] {c right}]]
+    set gate [dict get $centres gate]
+    set outer [expr {$inner == $lo ? $hi : $lo}]
+    foreach contact {left right} {
+        set cx [dict get $centres $contact]
+        wire m1 0.16 $cx [expr {($inner + $outer) / 2.0}] $cx $rail
+    }
+
+    # The pad's Metal1 keeps the Metal1 space from the ends of the contacts
+    set sign [expr {$inner == $hi ? 1 : -1}]
+    set offset [expr {$rule(metal_end) - $rule(diff_cont) + $rule(metal1_space) + 0.12}]
+    set pad_y [expr {$inner + $sign * $offset}]
+    if {$pad_x eq ""} {
+        set pad_x $gate
+    }
+    if {abs($pad_x - $gate) > $length / 2.0 + 0.15 - $mos_rule(min_length) + 1e-9} {
+        error "vultar::decap_strip: pad_x = $pad_x um does not meet the gate at [format %.3f $gate] um"
+    }
+    poly_column $gate $length $inner $pad_y
+    pcont $pad_x $pad_y
+
+    set right [dict get $centres right]
+    set reach [expr {$right + $T(edge_diff)}]
+    if {$kind eq "p"} {
+        set reach [expr {max($reach, $gate + $length / 2.0 + $psd_gate_clear)}]
+    }
+    return [dict create gate $gate pad [list $pad_x $pad_y] right $right reach $reach \
+        area [list $x $lo $right $hi] w $width l $length]
+}
+
+# NMOS capacitor across the lower NMOS row, its gate along x so that its
+# length runs up the row. The diffusion takes every height that the ptap's
+# pSD below and the NWell above leave to N+ Activ, a contact row at each end
+# strapped to VSS along its left side, and the gate is contacted above the
+# diffusion, past its right end, for the cell to strap to VDD.
+proc vultar::decap_rung {args} {
+    variable T
+    variable rule
+    variable mos_rule
+    set defaults {x1 0.15 x2 0.60}
+    set params [dict merge $defaults $args]
+    mos_check decap_rung $defaults $params {x1 x2} {} {}
+    dict with params {}
+    set psd_space 0.18  ;# pSD.d
+    set psd_over  0.03  ;# Magic's pSD past a ptap
+    set nwell_space 0.31  ;# NW.d
+    set lo [expr {$T(ptap_half) + $psd_over + $psd_space}]
+    set hi [expr {$T(nwell_low) - $nwell_space}]
+    set end [expr {$rule(diff_cont) + $rule(cont) + $rule(cont_gate)}]
+    set length [snap [expr {$hi - $lo - 2 * $end}]]
+    set width [expr {$x2 - $x1}]
+    if {$width < 2 * $rule(diff_cont) + $rule(cont) - 1e-9} {
+        error "vultar::decap_rung: x1 = $x1 to x2 = $x2 um holds no contact"
+    }
+
+    rect ndiff $x1 $lo $x2 $hi
+    foreach y [list [expr {$lo + $rule(diff_cont)}] [expr {$hi - $rule(diff_cont) - $rule(cont)}]] {
+        rect m1 [expr {$x1 + $rule(diff_cont) - $rule(metal_end)}] $y \
+            [expr {$x2 - $rule(diff_cont) + $rule(metal_end)}] [expr {$y + $rule(cont)}]
+        rect ndc [expr {$x1 + $rule(diff_cont)}] $y [expr {$x2 - $rule(diff_cont)}] [expr {$y + $rule(cont)}]
+    }
+    set strap [expr {$x1 + $rule(diff_cont) - $rule(metal_end)}]
+    rect m1 $strap $T(vss_low_y) [expr {$strap + 0.16}] [expr {$hi - $rule(diff_cont)}]
+
+    # Gate, and a poly column from its right end cap up past the diffusion
+    set g1 [expr {$lo + $end}]
+    set g2 [expr {$g1 + $length}]
+    set column [expr {$x2 + $rule(poly_diff)}]
+    set column_right [expr {$column + $mos_rule(min_length)}]
+    rect poly [expr {$x1 - $rule(poly_end)}] $g1 [expr {max($x2 + $rule(poly_end), $column_right)}] $g2
+    set pad_y [expr {$hi - $rule(diff_cont) + $rule(metal1_space) + 0.12}]
+    set pad_x [expr {$column_right - 0.15}]
+    rect poly $column $g1 $column_right $pad_y
+    pcont $pad_x $pad_y
+
+    return [dict create pad [list $pad_x $pad_y] area [list $x1 $lo $x2 $hi] w $width l $length \
+        poly_right $column_right]
 }

@@ -14,4 +14,7 @@ XMS2 Y D2 C2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=4
 XMC0 VSS C0 VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 m=1
 XMC1 VSS C1 VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 m=2
 XMC2 VSS C2 VSS VSS sg13_lv_nmos w=0.6u l=0.6u ng=1 m=4
+
+* DECAP, GATE ON VSS
+XMD VDD VSS VDD VDD sg13_lv_pmos w=1.12u l=0.36u ng=1 m=1
 .ends vultar_dcodly_1

@@ -70,7 +70,28 @@ foreach unit $units {
     set reach [expr {max($reach, [dict get $unit reach])}]
 }
 set width [vultar::mos_width $reach]
-vultar::mos_frame $width cuts $cuts pmos [list [dict get $inverter pmos]] vdd_index 6 vss_index 7
+
+# DECAP, upper half right of the last link
+# A PMOS with its gate on VSS, as long as the pSD keep-out of its gate from
+# the right edge allows. Its pad is strapped to the last capacitor's VSS
+# contact.
+set x_decap [expr {[dict get $last x_c] + $cut_half}]
+set gate_left [expr {$x_decap + $vultar::rule(diff_cont) + $vultar::rule(cont) + $vultar::rule(cont_gate)}]
+set decap [vultar::decap_strip kind p half high x [vultar::snap $x_decap] \
+    width [expr {$vultar::mos_row(p_top_max) - $vultar::mos_row(p_bottom)}] \
+    length [vultar::snap [expr {$width - $vultar::psd_gate_clear - $gate_left}]]]
+if {[dict get $decap reach] > $width + 1e-9} {
+    error "the decap reaches [format %.3f [dict get $decap reach]] um, past the cell's $width um"
+}
+lassign [dict get $decap pad] x_pad y_pad
+set x_vss [expr {[dict get $last x_c] + $pitch / 2.0}]
+set y_vss [expr {$vultar::T(height) - $vultar::mos_row(n_top) + $vultar::rule(diff_cont) - $vultar::rule(metal_end)}]
+vultar::wire m1 0.16 $x_pad $y_pad $x_pad [expr {$y_vss + 0.08}]
+vultar::rect m1 [expr {$x_vss - 0.08}] $y_vss [expr {$x_pad + 0.08}] [expr {$y_vss + 0.16}]
+
+# FRAME
+set decap_area [dict get $decap area]
+vultar::mos_frame $width cuts $cuts pmos [list [dict get $inverter pmos] $decap_area] vdd_index 6 vss_index 7
 
 # PINS
 lassign [dict get $inverter pad] x_a y_a

@@ -36,8 +36,18 @@ vultar::poly_column $x_link $length $y_an [dict get $second gate_rail_end]
 set cut [list [expr {$x_link - $length / 2.0 - $vultar::rule(poly_diff)}] \
     [expr {$x_link + $length / 2.0 + $vultar::rule(poly_diff)}]]
 
-# FRAME
 set width [vultar::mos_width [expr {max([dict get $first reach], [dict get $second reach])}]]
+
+# DECAP, right of the first inverter
+# The gate's end cap keeps the poly space to Activ from the first inverter,
+# and its pad column keeps half the poly space from the right edge.
+set decap [vultar::decap_rung \
+    x1 [vultar::snap [expr {[dict get $first right] + $vultar::rule(poly_diff) + $vultar::rule(poly_end)}]] \
+    x2 [vultar::snap [expr {$width - $vultar::mos_rule(poly_space) / 2.0 - $vultar::rule(poly_diff) - $vultar::mos_rule(min_length)}]]]
+lassign [dict get $decap pad] x_pad y_pad
+vultar::wire m1 0.16 $x_pad $y_pad $x_pad $vultar::T(vdd_y)
+
+# FRAME
 vultar::mos_frame $width cuts [list $cut] pmos [list [dict get $first pmos] [dict get $second pmos]] \
     vdd_index 3 vss_index 4
 
