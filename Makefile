@@ -104,6 +104,11 @@ datasheets: characterise
 drive: build/extracted/vultar_binv_1.spice doc/cells/drive.tcl doc/cells/char_figures.tcl $(CHAR) doc/cells/vultar_binv_1_supply.rst
 	$(TCLSH) doc/cells/drive.tcl -target drive $< doc/cells
 
+# Decap of every cell from a run on its extracted netlist, against Cox x W x L
+.PHONY: decap
+decap: $(EXTRACTED) doc/cells/decap.tcl char/spice.tcl char/corners.tcl signoff/vultar.limits.toml
+	$(TCLSH) doc/cells/decap.tcl -target decap doc/cells $(EXTRACTED)
+
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise
 	cp build/lef/vultar.lef lef/vultar.lef
