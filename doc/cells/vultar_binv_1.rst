@@ -214,6 +214,12 @@ to the limits.
   10 ps input and 85 fF. They agree within 15% and the comparison fails when
   the bench's load is doubled.
 
+The decap drawn in the cell is listed below, with its capacitance at VDD
+from an AC run of the extracted devices (``make decap``) beside its
+oxide capacitance Cox x W x L.
+
+.. include:: vultar_binv_1_decap.rst
+
 Against the kit buffers
 -----------------------
 

@@ -189,6 +189,12 @@ drawn from VDD with 1 fF on UP and DN and ideal supplies.
 The window in which both outputs fall starts with the other clock's rise,
 so its charge holds the other output's rise as well as the reset.
 
+The decap drawn in the cell is listed below, with its capacitance at VDD
+from an AC run of the extracted devices (``make decap``) beside its
+oxide capacitance Cox x W x L.
+
+.. include:: vultar_pfd_1_decap.rst
+
 Quiescent current
 -----------------
 

@@ -102,6 +102,12 @@ drawn from VDD with 1 fF on Y and ideal supplies.
 
 .. include:: vultar_tdcdly_1_supply.rst
 
+The decap drawn in the cell is listed below, with its capacitance at VDD
+from an AC run of the extracted devices (``make decap``) beside its
+oxide capacitance Cox x W x L.
+
+.. include:: vultar_tdcdly_1_decap.rst
+
 Quiescent current
 -----------------
 
