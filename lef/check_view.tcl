@@ -7,7 +7,7 @@ namespace eval lefview {
     # Metal1 clearance each side of an emitter strip, in nm. It is fixed here,
     # not taken from gap_half, so that a wrong template value shows.
     variable clearance 220
-    variable checks {size site power vdd obs emitters rail vss}
+    variable checks {size site power vdd obs emitters rail vss antenna}
 }
 
 proc lefview::fail {message} {
@@ -140,8 +140,18 @@ proc lefview::rect {line where} {
     return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
+# ANTENNAGATEAREA or ANTENNADIFFAREA line as {gate AREA} or {diff AREA}, in um2
+proc lefview::antenna {line where} {
+    set pattern {^\s*ANTENNA(GATE|DIFF)AREA\s+(\d+\.?\d*|\.\d+)(\s+LAYER\s+\S+)?\s*;\s*$}
+    if {![regexp $pattern $line all kind value]} {
+        fail "$where: unreadable antenna area '[string trim $line]'"
+    }
+    return [list [string tolower $kind] $value]
+}
+
 # One macro of a LEF file: size, site, class, symmetry, pins {NAME {use USE
-# rects {{LAYER RECT} ...}}} and obs {{LAYER RECT} ...}, in nm
+# direction DIRECTION rects {{LAYER RECT} ...} antenna {gate AREA diff AREA}}}
+# and obs {{LAYER RECT} ...}, in nm and um2
 proc lefview::macro {path cell} {
     if {![file exists $path]} {
         fail "$path is missing"
@@ -186,12 +196,23 @@ proc lefview::macro {path cell} {
                 set section pin
                 set pin [lindex $words 1]
                 set layer ""
-                dict set macro pins $pin [dict create use "" rects {}]
+                dict set macro pins $pin [dict create use "" direction "" rects {} antenna {}]
             }
             USE {
                 if {$section eq "pin"} {
                     dict set macro pins $pin use [lindex $words 1]
                 }
+            }
+            DIRECTION {
+                if {$section eq "pin"} {
+                    dict set macro pins $pin direction [lindex $words 1]
+                }
+            }
+            ANTENNAGATEAREA - ANTENNADIFFAREA {
+                if {$section ne "pin"} {
+                    fail "$where: [lindex $words 0] outside a pin"
+                }
+                dict set macro pins $pin antenna {*}[antenna $line $where]
             }
             OBS {
                 set section obs
@@ -443,6 +464,39 @@ proc lefview::check_vss {macro layout} {
         set open [uncovered [list $rail] $pin]
         if {[llength $open]} {
             lappend problems "the VSS pin leaves the rail at y = [format %.3f $y] open from [spans $open]"
+        }
+    }
+    return $problems
+}
+
+# Every signal pin carries the areas that the block's antenna check reads:
+# gate area on an input, diffusion area on an output, either on an inout.
+# VDD and VSS are left to the power and vss checks whatever their USE.
+proc lefview::check_antenna {macro layout} {
+    set problems {}
+    dict for {pin data} [dict get $macro pins] {
+        if {$pin in {VDD VSS} || [dict get $data use] in {POWER GROUND}} continue
+        set found {}
+        dict for {kind value} [dict get $data antenna] {
+            if {$value > 0} {lappend found $kind}
+        }
+        set direction [dict get $data direction]
+        switch -- $direction {
+            INPUT {set wanted {gate}}
+            OUTPUT {set wanted {diff}}
+            INOUT {set wanted {gate diff}}
+            default {
+                lappend problems "signal pin $pin has no DIRECTION INPUT, OUTPUT or INOUT, so its antenna areas cannot be judged"
+                continue
+            }
+        }
+        set met 0
+        foreach kind $wanted {
+            if {$kind in $found} {set met 1}
+        }
+        if {!$met} {
+            set names [lmap kind $wanted {string map {gate ANTENNAGATEAREA diff ANTENNADIFFAREA} $kind}]
+            lappend problems "[string tolower $direction] $pin has no [join $names " or "] above zero"
         }
     }
     return $problems

@@ -1,7 +1,9 @@
 # Procedures of the LEF writer. Magic's own LEF gives each pin every layer
 # of its net. The abstract keeps Metal1 as the pin, moves Metal2 to OBS,
 # drops GatPoly (no routing layer in the kit's technology LEF) and blocks
-# Metal1 in each gap of the middle rail.
+# Metal1 in each gap of the middle rail. The antenna areas are Magic's, which
+# it measures on the layout's own connectivity: gate area is GatPoly over
+# Activ on the pin's net and diffusion area the Activ of the drains on it.
 
 source [file join [file dirname [info script]] .. tech template.tcl]
 
@@ -15,10 +17,12 @@ proc lefout::fail {message} {
     error "write_lef: $message"
 }
 
-# {pins {NAME {LAYER {rects}}} obs {LAYER {rects}} size {w h}} from Magic's LEF
+# {pins {NAME {LAYER {rects}}} obs {LAYER {rects}} size {w h}
+# antenna {NAME {gate AREA diff AREA}}} from Magic's LEF
 proc lefout::parse {path} {
     set pins [dict create]
     set obs [dict create]
+    set antenna [dict create]
     set size {}
     set section ""
     set layer ""
@@ -35,6 +39,13 @@ proc lefout::parse {path} {
                 set section pin
                 set pin [lindex $words 1]
                 dict set pins $pin [dict create]
+            }
+            ANTENNAGATEAREA - ANTENNADIFFAREA {
+                set value [lindex $words 1]
+                if {$section ne "pin" || ![regexp {^(\d+\.?\d*|\.\d+)$} $value]} {
+                    fail "$path: unreadable line '[string trim $line]'"
+                }
+                dict set antenna $pin [expr {[lindex $words 0] eq "ANTENNAGATEAREA" ? "gate" : "diff"}] $value
             }
             OBS {
                 set section obs
@@ -72,7 +83,7 @@ proc lefout::parse {path} {
     if {[llength $size] != 2} {
         fail "$path: no SIZE"
     }
-    return [dict create pins $pins obs $obs size $size]
+    return [dict create pins $pins obs $obs size $size antenna $antenna]
 }
 
 # GEOMETRY
@@ -141,6 +152,36 @@ proc lefout::directions {cell} {
 
 # WRITING
 
+# Six decimals, as Magic writes them, without trailing zeros
+proc lefout::area {value} {
+    return [regsub {\.?0+$} [format %.6f $value] ""]
+}
+
+# Antenna lines of one signal pin, in the form of the kit's cell LEF
+proc lefout::antenna {cell pin direction areas} {
+    set gate 0.0
+    set diff 0.0
+    if {[dict exists $areas gate]} {set gate [dict get $areas gate]}
+    if {[dict exists $areas diff]} {set diff [dict get $areas diff]}
+    if {$direction eq "INPUT" && $gate <= 0} {
+        fail "$cell: input $pin reaches no gate in the layout"
+    }
+    if {$direction eq "OUTPUT" && $diff <= 0} {
+        fail "$cell: output $pin reaches no diffusion in the layout"
+    }
+    if {$gate <= 0 && $diff <= 0} {
+        fail "$cell: pin $pin reaches neither gate nor diffusion in the layout"
+    }
+    set text ""
+    if {$diff > 0} {
+        append text "    ANTENNADIFFAREA [area $diff] LAYER Metal1 ;\n"
+    }
+    if {$gate > 0} {
+        append text "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA [area $gate] LAYER Metal1 ;\n"
+    }
+    return $text
+}
+
 proc lefout::rects {indent rects} {
     set text ""
     foreach rect [lsort -unique -dictionary $rects] {
@@ -154,6 +195,7 @@ proc lefout::macro {cell parsed} {
     set height [lindex [dict get $parsed size] 1]
     set pins [dict get $parsed pins]
     set obs [dict get $parsed obs]
+    set antenna [expr {[dict exists $parsed antenna] ? [dict get $parsed antenna] : {}}]
     set kinds [directions $cell]
 
     set gaps {}
@@ -194,7 +236,10 @@ proc lefout::macro {cell parsed} {
                 if {![dict exists $kinds $pin]} {
                     fail "$cell: pin $pin is not a port of its Verilog model"
                 }
-                append text "    DIRECTION [dict get $kinds $pin] ;\n    USE SIGNAL ;\n"
+                set direction [dict get $kinds $pin]
+                set areas [expr {[dict exists $antenna $pin] ? [dict get $antenna $pin] : {}}]
+                append text "    DIRECTION $direction ;\n    USE SIGNAL ;\n"
+                append text [antenna $cell $pin $direction $areas]
             }
         }
         append text "    PORT\n      LAYER Metal1 ;\n"

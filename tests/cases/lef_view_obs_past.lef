@@ -12,6 +12,8 @@ MACRO vultar_binv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1638 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.200 1.575 1.150 1.815 ;
@@ -57,6 +59,9 @@ MACRO vultar_binv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.4329 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1222 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.900 0.440 7.235 0.450 ;
