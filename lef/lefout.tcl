@@ -3,7 +3,8 @@
 # drops GatPoly (no routing layer in the kit's technology LEF) and blocks
 # Metal1 in each gap of the middle rail. The antenna areas are Magic's, which
 # it measures on the layout's own connectivity: gate area is GatPoly over
-# Activ on the pin's net and diffusion area the Activ of the drains on it.
+# Activ on the pin's net, and diffusion area is the source and drain Activ
+# contacted by that net.
 
 source [file join [file dirname [info script]] .. tech template.tcl]
 
@@ -195,7 +196,7 @@ proc lefout::macro {cell parsed} {
     set height [lindex [dict get $parsed size] 1]
     set pins [dict get $parsed pins]
     set obs [dict get $parsed obs]
-    set antenna [expr {[dict exists $parsed antenna] ? [dict get $parsed antenna] : {}}]
+    set antenna [dict get $parsed antenna]
     set kinds [directions $cell]
 
     set gaps {}
