@@ -64,6 +64,10 @@ tuning of the ring's period comes mostly from the rise of each stage.
      - sg13_lv_nmos, L = 0.6 um
      - 1, 2 and 4 x 0.6
      - capacitors, gates C0, C1, C2
+   * - MD
+     - sg13_lv_pmos, L = 0.36 um
+     - 1.12
+     - decap, gate on VSS, source, drain and bulk on VDD
 
 Layout
 ------
@@ -72,7 +76,8 @@ The cell is 8.64 um by 7.56 um on the site ``vultar_dh``. The seven units
 stand side by side at a pitch of 1.02 um, each with its switch in the lower
 NMOS row and its capacitor in the upper NMOS row, joined by the capacitor's
 gate poly under the middle rail. The inverter stands to the right of the
-units. The layout comes from ``layout/mos.tcl``.
+units, and the decap PMOS fills the free part of the upper half, right of
+the last capacitor unit. The layout comes from ``layout/mos.tcl``.
 
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the

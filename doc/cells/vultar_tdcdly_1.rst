@@ -32,7 +32,7 @@ the same for both edges of A.
      - ground
      - Metal1 outer rails, joined through the row above and below
 
-.. list-table:: Devices (L = 0.13 um)
+.. list-table:: Devices (L = 0.13 um unless stated)
    :header-rows: 1
 
    * - Device
@@ -47,6 +47,10 @@ the same for both edges of A.
      - sg13_lv_pmos, sg13_lv_nmos
      - 2 x 0.84, 2 x 0.42
      - second inverter, AN to Y
+   * - MD
+     - sg13_lv_nmos, L = 0.40 um
+     - 0.39
+     - decap, gate on VDD, source, drain and bulk on VSS
 
 Layout
 ------
@@ -54,7 +58,9 @@ Layout
 The cell is 2.40 um by 7.56 um on the site ``vultar_dh``. The first inverter
 stands in the lower row and the second, with two fingers, in the upper row.
 AN reaches the second inverter's gates on poly under the middle rail, which
-cuts the ntap strip once. The layout comes from ``layout/mos.tcl``.
+cuts the ntap strip once. The decap NMOS stands right of the first inverter in the
+lower row, with its channel running up the row, and fills the width that the
+pSD keep-outs leave there. The layout comes from ``layout/mos.tcl``.
 
 The first inverter starts 0.66 um from the left edge, so that its pSD keeps
 0.31 um from the pSD that sg13g2_slgcp_1 draws 0.16 um past its own edge
