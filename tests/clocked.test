@@ -346,6 +346,29 @@ test clocked-liberty-4 {a clock that clears an output is a rising_edge arc with 
         [regexp -all {fall_power \(clock_energy_2\)} $text]
 } -result {1 1 1 2}
 
+# The two clocks of the case differ in clock-fall energy, and the clearing
+# arcs carry a third and fourth value that no clock pin may take
+proc clock_fall_values {result} {
+    set text [liberty::cell_text $result typ_1p20V_25C 100.0]
+    set found {}
+    foreach pin {REF FB} {
+        set first [string first "    pin ($pin) " $text]
+        set group [string range $text $first [string first "\n    \}\n" $text $first]]
+        if {$first < 0 || ![regexp {fall_power \(clock_energy_2\) \{[^\}]*values \("([^"]*)"\);} $group all values]} {
+            error "no clock-fall power under pin $pin"
+        }
+        lappend found $pin $values
+    }
+    return $found
+}
+
+test clocked-liberty-5 {each clock pin carries the clock-fall energy of its own register's arc, in either arc order} -body {
+    set result [char::read_result [case pfd_clock_fall.result]]
+    set reversed $result
+    dict set reversed corners typ_1p20V_25C arcs [lreverse [dict get $result corners typ_1p20V_25C arcs]]
+    list [clock_fall_values $result] [clock_fall_values $reversed]
+} -result {{REF {0.0101, 0.0121} FB {0.0203, 0.0243}} {REF {0.0101, 0.0121} FB {0.0203, 0.0243}}}
+
 test clocked-read-1 {a rising_edge group without cell_fall reads, a combinational one does not} -body {
     set outputs [liberty::read [case clocked_pfd.lib] vultar_pfd_1]
     set arc [lindex [dict get $outputs UP arcs] 0]
