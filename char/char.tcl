@@ -597,6 +597,12 @@ proc char::leakage_states {log setup functions} {
 # RUNNING
 
 proc char::run_batches {folder_root batches} {
+    set names [lmap batch $batches {lindex $batch 0}]
+    foreach name [lsort -unique $names] {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            fail "two batches are named $name, so one would overwrite the other's run folder"
+        }
+    }
     set folders {}
     foreach batch $batches {
         lassign $batch name text
@@ -626,6 +632,11 @@ proc char::load_groups {loads} {
 }
 
 proc char::sweep {folder_root setups arcs transitions loads tag} {
+    set side_count [tcl::mathop::+ 0 {*}[lmap arc $arcs {llength [lindex $arc 3]}]]
+    if {[dict size $setups] == 0 || $side_count == 0 || [llength $transitions] == 0 || [llength $loads] == 0} {
+        fail "the sweep $tag has nothing to run: [dict size $setups] corners, [llength $arcs] arcs with $side_count\
+            side states, [llength $transitions] transitions and [llength $loads] loads"
+    }
     set batches {}
     set group_loads [dict create]
     set windows {}
