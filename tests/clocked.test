@@ -91,6 +91,48 @@ test clocked-levels-7 {a garbled level fails} -body {
     char::clocked_levels $logs $level_setup $registers
 } -returnCodes error -match glob -result {spice: unreadable figure 'out_up=0.0.1'*}
 
+# LEVEL DECKS
+set level_deck_setup [dict replace [char::setup vultar_pfd_1 [case clocked_netlist.sp] {REF FB} {UP DN} typ_1p20V_25C] \
+    start [dict get $pfd start] registers $registers]
+
+# Level at the end of each input's PWL and the time its last ramp ends, in ns
+proc input_ends {text inputs} {
+    set ends {}
+    foreach pin $inputs {
+        if {![regexp -line "^VIN_$pin $pin 0 PWL\\((.*)\\)\$" $text all points]} {
+            error "no PWL source for $pin"
+        }
+        lassign [lrange [string map {n ""} $points] end-1 end] time level
+        dict set ends $pin [list [expr {$level > 0.6}] $time]
+    }
+    return $ends
+}
+
+test clocked-level-decks-1 {each empty deck ends in its input state, each set deck raises its register's clock last} -body {
+    set found {}
+    foreach deck [char::clocked_level_decks $level_deck_setup $registers] {
+        lassign $deck kind name text
+        set ends [input_ends $text {REF FB}]
+        set last [lindex [lsort -real -index {1 1} -stride 2 $ends] end-1]
+        lappend found $kind $name [lindex [dict get $ends REF] 0] [lindex [dict get $ends FB] 0] [expr {$kind eq "set" ? $last : "-"}]
+    }
+    set found
+} -result {empty !REF&!FB 0 0 - empty !REF&FB 0 1 - empty REF&!FB 1 0 - empty REF&FB 1 1 - set IQU 1 0 REF set IQD 0 1 FB}
+
+test clocked-level-decks-2 {every level is read at least 1 ns after the last input edge, and within the run} -body {
+    set found {}
+    foreach deck [char::clocked_level_decks $level_deck_setup $registers] {
+        lassign $deck kind name text
+        set latest [tcl::mathfunc::max {*}[lmap {pin end} [input_ends $text {REF FB}] {lindex $end 1}]]
+        regexp -line {^tran \S+ (\S+)n$} $text all stop
+        set reads [regexp -all -inline -line {^meas tran out_\w+ FIND v\(\w+\) AT=(\S+)n$} $text]
+        foreach {line read} $reads {
+            lappend found [expr {$read - $latest >= 1.0 - 1e-9 && $read < $stop}]
+        }
+    }
+    lsort -unique $found
+} -result 1
+
 # DECK
 set clocked_setup [char::arc_setup [dict replace [char::setup vultar_pfd_1 [case clocked_netlist.sp] {REF FB} {UP DN} \
     typ_1p20V_25C] start {SU 0 SBU vdd}] UP rising_edge]
@@ -271,6 +313,15 @@ test clocked-leakage-2 {a run without its reading fails, and a garbled one too} 
 # PINS THAT SWITCH NO OUTPUT
 set still_setup [dict create cell vultar_dcodly_1 corner typ_1p20V_25C inputs {A D0} outputs Y vdd 1.2]
 set still_leakage {!A&!D0 100.0 !A&D0 110.0 A&!D0 200.0 A&D0 210.0}
+
+# A 10 ps transition from 20% to 80% is a ramp of 16.667 ps from rail to rail.
+# The input rises at 0.5 ns and falls 1 ns after its ramp.
+test still-deck-1 {a code input rises and falls with a 16.667 ps ramp in each of the eight states of the others} -body {
+    set setup [char::setup vultar_dcodly_1 [case dcodly_stub.sp] {A D0 D1 D2} Y typ_1p20V_25C]
+    lassign [char::still_deck $setup D0] text window
+    list [regexp -line {^VIN D0 0 PWL\(0 0 0.5n 0 0.516667n 1.2 1.51667n 1.2 1.53333n 0\)$} $text] \
+        [regexp -all -line {^echo "still state=} $text] [lrange $window 0 1] [near [lindex $window 2] 2.033333 1e-6]
+} -result {1 8 {{A D1 D2} {{0 0 0} {0 0 1} {0 1 0} {0 1 1} {1 0 0} {1 0 1} {1 1 0} {1 1 1}}} ok}
 
 test still-1 {capacitance is the charge over VDD, rise and fall averaged over the states} -body {
     set log "still state=0 input1=2.4E-15 charge1=1.2E-14 input2=-1.2E-15 charge2=0\n"
