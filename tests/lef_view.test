@@ -198,6 +198,10 @@ test lef-view-short-rect {a RECT with three numbers stops the check} -body {
     lefview::macro [variant lef_view_exact.lef short_rect "RECT 12.110 3.560 18.240 4.000" "RECT 12.110 3.560 18.240"] $cell
 } -returnCodes error -match glob -result {check_view: *short_rect.lef line *: unreadable RECT 'RECT 12.110 3.560 18.240 ;'}
 
+test lef-view-rect-after-obs {a RECT after the END of the OBS stops the check} -body {
+    lefview::macro [case rect_after_obs] $cell
+} -returnCodes error -match glob -result {check_view: */lef_view_rect_after_obs.lef line 110: RECT outside a pin or OBS}
+
 test lef-view-missing-gds {a missing GDS stops the check} -body {
     lefview::layout [file join $scratch absent.gds] $cell
 } -returnCodes error -match glob -result {check_view: */absent.gds is missing}
