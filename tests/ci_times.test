@@ -49,4 +49,46 @@ test ci-times-6 {missing arguments fail} -body {
     set message
 } -match glob -result {*usage*}
 
+# BUDGET TABLE
+set budget_rows {
+    {layouts, LEF, extraction of all cells} 4
+    {characterisation at two corners} 12
+    {routed block} 5
+    {own tests and benches} 4
+    {signoff run of the library, with faults} 20
+    {signoff run of the ring oscillators} 5
+}
+
+proc table_rows {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp {^\| ([^|]+) \| (\d+) \| [^|]+ \|$} $line all name budget]} {
+            lappend rows $name $budget
+        }
+    }
+    return $rows
+}
+
+test ci-times-7 {every step of the budget is a row with its budget, in order, before any has run} -body {
+    set text [times_run {}]
+    list [expr {[table_rows $text] eq [lrange $budget_rows 0 end] ? "ok" : [table_rows $text]}] [regexp -all {not run yet} $text]
+} -result {ok 6}
+
+test ci-times-8 {every step that the Makefile times has its own row} -body {
+    set handle [open [file join $root Makefile]]
+    set steps [lsort -unique [lmap {all step} [regexp -all -inline {\$\(call TIMED,[^\n]*,(\w+)\)} [read $handle]] {set step}]]
+    close $handle
+    set times {}
+    set minutes 0
+    foreach step $steps {
+        lappend times $step [expr {[incr minutes] * 60000}]
+    }
+    set text [times_run $times]
+    set found {}
+    for {set minute 1} {$minute <= $minutes} {incr minute} {
+        lappend found [regexp -all "\\| $minute.00 \\(" $text]
+    }
+    list [llength $steps] [lsort -unique $found]
+} -result {4 1}
+
 cleanupTests
