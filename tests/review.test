@@ -2,7 +2,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root study review figures.tcl]
+source [file join $root study review run.tcl]
+set scratch [file join $root build tests review]
+file delete -force $scratch
+file mkdir $scratch
 
 set log {
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -85,5 +88,69 @@ test review-16 {a log without an analysis temperature fails} -body {
 test review-17 {an unreadable analysis temperature fails} -body {
     review::figures run_typ [log_at 2-5.000000] {q_rise_10p} 25
 } -returnCodes error -result {run_typ: analysis temperature is unreadable: Doing analysis at TEMP = 2-5.000000 and TNOM = 27.000000}
+
+# DRIVER
+# The driver's own steps on its runs and on a stub deck, without ngspice
+set limits [file join $root signoff vultar.limits.toml]
+set deck_folder [file join $root study review]
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+write_file [file join $scratch stub.sp] "* stub deck\n.include ../extracted/stub.spice\nVVDD VDD 0 {vdd}\n.end\n"
+set stub_runs {stub {typ fast} {q_rise_10p}}
+
+test review-driver-1 {the driver's runs find every deck and every corner they name} -body {
+    set corners [review::corner_table $limits]
+    list [dict keys $corners] [review::check_runs [review::runs] $corners $deck_folder] [llength [review::runs]]
+} -result {{typ slow fast} {} 15}
+
+test review-driver-2 {a run at a corner that the table lacks fails} -body {
+    review::check_runs {case3_charge {typ hot} {}} [review::corner_table $limits] $deck_folder
+} -returnCodes error -result {review: signoff/vultar.limits.toml has no hot corner}
+
+test review-driver-3 {a run whose deck is missing fails} -body {
+    review::check_runs {absent {typ} {}} [review::corner_table $limits] $deck_folder
+} -returnCodes error -match glob -result {review: */study/review/absent.sp is missing}
+
+test review-driver-4 {each run folder holds the corner's models, temperature and VDD, and the deck's netlist by its whole path} -body {
+    set folders [review::folders $stub_runs [review::corner_table $limits] $scratch $scratch [spice::kit]]
+    set handle [open [file join [lindex $folders 1] top.sp]]
+    set text [read $handle]
+    close $handle
+    list [lmap folder $folders {file tail $folder}] [lindex [split $text \n] 0] \
+        [regexp -line {^\.lib \S+/cornerMOSlv.lib mos_ff$} $text] [regexp -line {^\.temp -40$} $text] \
+        [regexp -line {^\.param vdd = 1.32$} $text] \
+        [regexp -line "^\\.include [file join [file dirname $scratch] extracted stub.spice]\$" $text]
+} -result {{stub_typ stub_fast} {* stub at fast_1p32V_m40C} 1 1 1 1}
+
+proc stub_logs {typical fast} {
+    return [dict create [file join $::scratch stub_typ] [log_at $typical] [file join $::scratch stub_fast] [log_at $fast]]
+}
+
+test review-driver-5 {every figure of every run is a line of the results} -body {
+    review::results $stub_runs [review::corner_table $limits] $scratch [stub_logs 25.000000 -40.000000]
+} -result {stub typ q_rise_10p = 2.59e-14 C
+stub fast q_rise_10p = 2.59e-14 C
+}
+
+test review-driver-6 {a run read at the other corner's temperature fails, whichever it is} -body {
+    set corners [review::corner_table $limits]
+    set messages {}
+    foreach pair {{-40.000000 -40.000000} {25.000000 25.000000}} {
+        catch {review::results $stub_runs $corners $scratch [stub_logs {*}$pair]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{review: stub_typ ran at -40.000000 C, not 25 C} {review: stub_fast ran at 25.000000 C, not -40 C}}
+
+test review-driver-7 {a run without its log fails} -body {
+    review::results $stub_runs [review::corner_table $limits] $scratch [dict remove [stub_logs 25.000000 -40.000000] \
+        [file join $scratch stub_fast]]
+} -returnCodes error -result {review: stub_fast left no log}
 
 cleanupTests
