@@ -17,6 +17,16 @@ set steps {
     rings   "signoff run of the ring oscillators"    5
 }
 
+# A step timed by the Makefile but missing here would drop out of the report
+set known [lmap {step name budget} $steps {set step}]
+foreach path [glob -nocomplain -directory $folder *.ms] {
+    set step [file rootname [file tail $path]]
+    if {$step ni $known} {
+        puts stderr "ci_times: $path is the time of step '$step', which has no row"
+        exit 1
+    }
+}
+
 set rows {}
 set total 0.0
 foreach {step name budget} $steps {

@@ -91,4 +91,8 @@ test ci-times-8 {every step that the Makefile times has its own row} -body {
     list [llength $steps] [lsort -unique $found]
 } -result {4 1}
 
+test ci-times-9 {a time of a step with no row fails and writes nothing} -body {
+    times_run {views 1000 layout 2000}
+} -match glob -result {error {*layout.ms is the time of step 'layout', which has no row*} 0 0}
+
 cleanupTests
