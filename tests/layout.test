@@ -156,7 +156,7 @@ proc project_copy {name} {
     set folder [file join $scratch $name]
     file delete -force $folder
     file mkdir $folder [file join $folder build]
-    foreach item {Makefile tech layout cells lef} {
+    foreach item {Makefile packages.txt tech layout cells lef} {
         file copy [file join $root $item] $folder
     }
     file copy [file join $root build npn] [file join $folder build]
@@ -401,12 +401,22 @@ test magic-nokit {a kit folder named nokit stops make views, and the right kit t
     need_views
     set folder [project_copy nokit]
 } -body {
+    # An empty kit folder passes the tool check and leaves Magic without the kit's tech
+    file mkdir [file join $folder nokit ihp-sg13g2]
     lassign [make_views $folder PDK_ROOT=[file join $folder nokit]] code left output
     set first [list [expr {$code != 0}] $left [string match "*not ihp-sg13g2*" $output]]
     lassign [make_views $folder] code left output
     set gds [file join $folder build gds vultar_binv_1.gds]
     list {*}$first $code [expr {[file exists $gds] && [file size $gds] > 0}]
 } -result {1 0 1 0 1}
+
+test magic-nokit-missing {a kit root without ihp-sg13g2 stops make views at the tool check} -setup {
+    need_views
+    set folder [project_copy nokit_missing]
+} -body {
+    lassign [make_views $folder PDK_ROOT=[file join $folder nokit]] code left output
+    list [expr {$code != 0}] $left [string match "*tools: the ihp-sg13g2 kit is missing under*nokit*" $output]
+} -result {1 0 1}
 
 # MAGIC LOG
 
