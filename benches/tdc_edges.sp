@@ -1,16 +1,27 @@
-* vultar_tdcdly_1 rise and fall delay, driven by a TDC element and loaded by four
+* vultar_tdcdly_1 rise and fall delay in a TDC line, each element loaded by the next and by the sg13g2_dfrbp_1 that samples it
 .param tedge = 50p
 
 VVDD VDD 0 {vdd}
 VVSS VSS 0 0
 VIN IN 0 PULSE(0 {vdd} 1n {tedge} {tedge} 2n 4n)
+VCLK CLK 0 0
+VRESET RESET_B 0 {vdd}
 
-XDRV IN A VDD VSS vultar_tdcdly_1
+* LINE
+* Two elements shape the edge that reaches A, and two after Y load it as the
+* line does, each loaded in turn by the next.
+XS1 IN S1 VDD VSS vultar_tdcdly_1
+XS2 S1 A VDD VSS vultar_tdcdly_1
 XDUT A Y VDD VSS vultar_tdcdly_1
-XLOAD1 Y L1 VDD VSS vultar_tdcdly_1
-XLOAD2 Y L2 VDD VSS vultar_tdcdly_1
-XLOAD3 Y L3 VDD VSS vultar_tdcdly_1
-XLOAD4 Y L4 VDD VSS vultar_tdcdly_1
+XN1 Y N1 VDD VSS vultar_tdcdly_1
+XN2 N1 N2 VDD VSS vultar_tdcdly_1
+
+* SAMPLERS, CLK LOW
+XQS1 QS1 QNS1 CLK S1 RESET_B VDD VSS sg13g2_dfrbp_1
+XQA QA QNA CLK A RESET_B VDD VSS sg13g2_dfrbp_1
+XQY QY QNY CLK Y RESET_B VDD VSS sg13g2_dfrbp_1
+XQN1 QN1 QNN1 CLK N1 RESET_B VDD VSS sg13g2_dfrbp_1
+XQN2 QN2 QNN2 CLK N2 RESET_B VDD VSS sg13g2_dfrbp_1
 
 .tran 1p 5n 0 2p
 

@@ -390,7 +390,7 @@ test runner-2 {a figure that is not a number fails the run} -body {
 # The stubs in tests/cases read every value from a .param, so each run gives
 # them all: the defaults below, with the test's own values merged over them.
 
-set tdc_stub {stub_cin 2f stub_cy 2f stub_rise_r 10k stub_fall_r 10k stub_iq_low 0 stub_iq_high 0}
+set tdc_stub {stub_cin 2f stub_cy 2f stub_cd 3f stub_rise_r 10k stub_fall_r 10k stub_iq_low 0 stub_iq_high 0}
 set dco_stub {stub_cin 1f stub_cy 2f stub_r 10k stub_step_r 2k stub_bump_code -1
     stub_bump_rise_r 0 stub_bump_fall_r 0 stub_iq_unit 0 stub_iq_hot 0 stub_hot_state -1}
 set pfd_stub {stub_reset_r 200k stub_reset_c 3f stub_up_top 1 stub_dn_top 1
@@ -435,9 +435,10 @@ proc fine_steps {name length starts} {
 }
 
 # In tdc_edges.sp the input is at half VDD at 1.025 ns and 3.075 ns, and the
-# stub's driver takes 14 to 30 ps
+# two stubs ahead of A take 24 to 51 ps each
 proc tdc_edges_run {name values} {
-    set netlists [list tests/cases/tdcdly_stub.sp [fine_steps ${name}_steps 60e-12 {1.03e-9 3.08e-9}]]
+    set netlists [list tests/cases/tdcdly_stub.sp tests/cases/dfrbp_stub.sp \
+        [fine_steps ${name}_steps 80e-12 {1.06e-9 3.11e-9}]]
     return [run_bench $name tdc_edges.sp $netlists [dict merge {vdd 1.2} $::tdc_stub $values] $::tdc_edges_figures]
 }
 
@@ -513,13 +514,14 @@ test tdc-quiescent-4 {a missing or unreadable worst current fails} -body {
 } -result {0 1 {bench tdc_quiescent_4: figure iq_worst_ua is missing} 1 1 1}
 
 # TDC ELEMENT, EDGES
-# Y is loaded by its own 2 fF and four inputs of 2 fF, so C = 10 fF. Rising,
-# ln(2) x 10 kohm x 10 fF = 69.31 ps, falling, ln(2) x 5 kohm x 10 fF =
-# 34.66 ps, and the mismatch is 200 x 34.66 / 103.97 = 66.67%. One load
-# missing gives 62.38 ps, and swapped edges give 34.66 ps for the rise.
-test tdc-edges-1 {rise and fall agree with ln(2) R C over four loads} -body {
+# Y is loaded by its own 2 fF, the next input's 2 fF and the sampler's 3 fF,
+# so C = 7 fF. Rising, ln(2) x 10 kohm x 7 fF = 48.52 ps, falling, ln(2) x
+# 5 kohm x 7 fF = 24.26 ps, and the mismatch is 200 x 24.26 / 72.78 =
+# 66.67%. Without the sampler the rise gives 27.73 ps, without the next
+# element 34.66 ps, and swapped edges give 24.26 ps.
+test tdc-edges-1 {rise and fall agree with ln(2) R C over the next element and the sampler} -body {
     set figures [tdc_edges_run tdc_edges_1 {stub_rise_r 10k stub_fall_r 5k}]
-    list [near $figures rise_ps 69.31 0.1] [near $figures fall_ps 34.66 0.1] [near $figures mismatch_pct 66.67 0.2]
+    list [near $figures rise_ps 48.52 0.1] [near $figures fall_ps 24.26 0.1] [near $figures mismatch_pct 66.67 0.2]
 } -result {ok ok ok}
 
 # 200 x (10.52335 - 10) / 20.52335 = 5.10%, with either edge the slower
@@ -540,7 +542,8 @@ test tdc-edges-4 {outputs that never switch fail the run} -body {
 } -returnCodes error -match glob -result {bench tdc_edges_4 failed*}
 
 test tdc-edges-5 {a missing or unreadable mismatch fails} -body {
-    set log [bench_log tdc_edges_5 tdc_edges.sp {tests/cases/tdcdly_stub.sp} [dict merge {vdd 1.2} $tdc_stub]]
+    set log [bench_log tdc_edges_5 tdc_edges.sp {tests/cases/tdcdly_stub.sp tests/cases/dfrbp_stub.sp} \
+        [dict merge {vdd 1.2} $tdc_stub]]
     garbled tdc_edges_5 $log $tdc_edges_figures
 } -result {0 1 {bench tdc_edges_5: figure mismatch_pct is missing} 1 1 1}
 
