@@ -104,6 +104,12 @@ datasheets: characterise
 drive: build/extracted/vultar_binv_1.spice doc/cells/drive.tcl doc/cells/char_figures.tcl $(CHAR) doc/cells/vultar_binv_1_supply.rst
 	$(TCLSH) doc/cells/drive.tcl -target drive $< doc/cells
 
+# A line of vultar_tdcdly_1 beside lines of sg13g2_buf_1 and of sg13g2_inv_1
+# pairs, on the extracted netlist at every corner. Not run by CI.
+.PHONY: tdcline
+tdcline: build/extracted/vultar_tdcdly_1.spice build/lef/vultar.lef doc/cells/tdc_line.tcl benches/tdc_line.sp benches/tdc_edges.sp $(CHAR)
+	$(TCLSH) doc/cells/tdc_line.tcl -target tdcline $< doc/cells reports
+
 # Committed copies of generated views, for the block flow and for [[rebuilt]]
 commit-views: build/lef/vultar.lef characterise
 	cp build/lef/vultar.lef lef/vultar.lef
