@@ -31,7 +31,7 @@ namespace eval figures {
             columns {iq_worst_ua "Supply current (uA)" %.3g}
         }
         tdc_edges {
-            caption "Delays of vultar_tdcdly_1 (bench benches/tdc_edges.sp, driven by a vultar_tdcdly_1 and loaded by four)"
+            caption "Delays of vultar_tdcdly_1 (bench benches/tdc_edges.sp, the middle of five in a line, each loaded by the next and by the D input of a sg13g2_dfrbp_1)"
             columns {rise_ps "Rise delay (ps)" %.2f fall_ps "Fall delay (ps)" %.2f
                 mismatch_pct "Difference, share of the mean (%)" %.2f}
         }
