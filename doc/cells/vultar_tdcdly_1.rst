@@ -82,13 +82,68 @@ The settled output levels come from DC runs of each input state.
 Matched edges
 -------------
 
-``benches/tdc_edges.sp`` drives the cell from another vultar_tdcdly_1 and
-loads it with four more, as in the TDC line. The row ``tdc_match`` holds the
-difference of the two delays to 5% of their mean at the typical corner. The
-stretch row ``tdc_match_slow`` prints the slow corner's figure and gates
-nothing, because the specification states the match at the typical corner.
+``benches/tdc_edges.sp`` places the cell in the middle of a line of five
+vultar_tdcdly_1. Each element is loaded by the next one and by the D input of
+a sg13g2_dfrbp_1 with CLK low, which stands in for the TDC's sampler until
+vultar_sampler_1 exists. The two elements ahead shape the edge at A, and the
+two after Y load it as the rest of the line would. Sign-off simulates the
+flip-flop from the kit's layout, extracted like our cell. The rows
+``tdc_match``, ``tdc_match_slow`` and ``tdc_match_fast`` hold the difference
+of the two delays to 5% of their mean at the typical, slow and fast corners,
+and all three pass in ``signoff run signoff/vultar.toml --only spec`` at
+commit dccae50.
 
 .. include:: vultar_tdcdly_1_edges.rst
+
+TDC line
+--------
+
+``make tdcline`` runs ``doc/cells/tdc_line.tcl``, which simulates three lines
+of 16 stages on ``benches/tdc_line.sp``: vultar_tdcdly_1 from its extracted
+netlist, and sg13g2_buf_1 and pairs of sg13g2_inv_1 from the kit's netlists.
+Each stage is loaded by the next and by the D input of a sg13g2_dfrbp_1 with
+CLK low. The 16 stages draw VDD and VSS through 10 ohm each, as in the supply
+bench. A stage ahead of the line, one after it and the samplers run from an
+ideal supply, so the leads carry the current of the stages alone.
+
+- Delay per stage is the time from node 4 to node 12 at half VDD, divided by
+  eight.
+- The peak currents are the largest in each lead over a whole edge, and the
+  charge is that drawn from VDD over a whole edge, divided by 16.
+- Areas come from the LEF SIZE of each cell.
+- The driver compares its delay per stage at the typical corner with
+  ``benches/tdc_edges.sp`` on the same netlists, and fails on a difference
+  over 2%.
+
+.. include:: vultar_tdcdly_1_line.rst
+
+On this bench vultar_tdcdly_1 is as fast as the kit's lines and draws about
+as much from the supply, in 2.5 times the area of sg13g2_buf_1 and 1.7 times
+that of an inverter pair. At the typical corner:
+
+- Against the inverter pair it is quieter, with a 7% lower peak VDD current
+  (0.208 mA against 0.224 mA) and 12% less charge per stage over a rise and a
+  fall (14.6 fC against 16.5 fC).
+- Against sg13g2_buf_1 it is not. Its peak VDD current is 6% higher (0.208 mA
+  against 0.197 mA), the VSS peaks differ by under 1%, and it draws about 1%
+  less charge over a rise and a fall. The buffer is 3% slower per stage
+  (60.6 ps against 58.9 ps).
+- It matches best, 0.06% against 0.18% for sg13g2_buf_1 and 1.65% for the
+  pair. At the slow corner it matches worst (1.79% against 0.50% and 1.15%),
+  and at the fast corner it ties with the pair (0.97%) behind sg13g2_buf_1
+  (0.30%). Every line stays well inside 5%.
+
+The element therefore does not earn its area on the supply figures, which
+the TDC's users need most, against sg13g2_buf_1. It wins only on its match
+at the typical corner and on its supply figures against the inverter pair.
+The kit's netlists are simulated with the models' own estimate of the
+parasitics (pre_layout=1), and our cell from its extraction. We therefore ran
+the driver once more with the three kit cells extracted by ``signoff
+extract`` (``tclsh doc/cells/tdc_line.tcl -corners typ_1p20V_25C
+-kit-netlist`` on the three netlists, at commit 850207b). There the peak VDD
+current of vultar_tdcdly_1 was 0.213 mA against 0.197 mA for sg13g2_buf_1,
+the buffer was 2% to 3% slower, and the pair was 7% to 10% faster than our cell,
+so the conclusion above stands.
 
 Supply noise
 ------------
