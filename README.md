@@ -120,7 +120,7 @@ and requires a check or one of our tests to fail.
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | cell datasheets and `design_review.rst` |
-| `reports/` | `ci_times.md` and its generator, and the supply figures of each characterised corner |
+| `reports/` | `ci_times.md` and its generator, the supply figures of each characterised corner, and `tdc_line.csv`, the TDC line beside lines of kit cells (`make tdcline`, not run by CI) |
 
 `make commit-views` copies the built LEF, Liberty, supply figures and Verilog
 models over the committed ones. Sign-off compares each pair on every run.
