@@ -15,11 +15,51 @@ if {[llength $argv]} {
     set paths [lsort [glob -directory $here *.test]]
 }
 
+# One test file for each core that this process may use, so that the files
+# share the two cores of CI; each file keeps its own scratch folder
+set jobs 1
+if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 1} {
+    set jobs $count
+}
+
+proc start {path} {
+    global running
+    set channel [open |[list [info nameofexecutable] $path 2>@1] r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [list $path ""]
+    fileevent $channel readable [list collect $channel]
+}
+
+proc collect {channel} {
+    global running results
+    lassign [dict get $running $channel] path text
+    append text [read $channel]
+    if {![eof $channel]} {
+        dict set running $channel [list $path $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    dict unset running $channel
+    dict set results $path $text
+}
+
+set running [dict create]
+set results [dict create]
+set waiting $paths
+while {[llength $waiting] || [dict size $running]} {
+    while {[llength $waiting] && [dict size $running] < $jobs} {
+        start [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+    }
+    vwait results
+}
+
 set passed 0
 set failed 0
 foreach path $paths {
     set name [file tail $path]
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set output [string trimright [dict get $results $path]]
     puts $output
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output all total pass skip fail]} {
         incr passed $pass
