@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] vultar.tcl]
+source [file join [file dirname [info script]] mos.tcl]
 
 namespace eval vultar {
     variable pfd_flip 0
@@ -200,6 +200,7 @@ proc vultar::pfd_widths {} {
 proc vultar::pfd_side {flip x_reset} {
     variable pfd
     variable pfd_flip
+    variable rule
     variable T
     set pfd_flip $flip
     set l 0.13
@@ -256,11 +257,20 @@ proc vultar::pfd_side {flip x_reset} {
     pfd_inverter $a0 $ga $a1 $l $nn $pn
     pfd_wire m1 0.16 $g4 $lo $a0 $lo
 
-    # Clock input: a poly bar under the pin joins the inverter and the slave gate
-    set x_ref [expr {($a1 + $e0) / 2.0}]
+    # Clock input: a poly bar joins the inverter and the slave gate. The pin
+    # is a pad filling the space between the a0 and e0 columns and the a1
+    # contacts, so that a Via1 lands inside it on every track phase; a bar
+    # one wire wide there had no access point on most rows.
+    set pad_left [expr {$a0 + 0.08 + $rule(metal1_space)}]
+    set pad_right [expr {$e0 - 0.08 - $rule(metal1_space)}]
+    set pad_low [expr {$pfd(n_top) - $rule(diff_cont) + $rule(metal_end) + $rule(metal1_space)}]
+    set pad_high [expr {$pfd(p_bottom) + $rule(diff_cont) - $rule(metal_end) - $rule(metal1_space)}]
+    # The contact's poly reaches back to the inverter gate, to leave no notch.
+    set x_ref [expr {($pad_left + $pad_right) / 2.0}]
     pfd_rect poly [expr {$ga - $l / 2.0}] [expr {$hi - 0.075}] [expr {$e05 + $l / 2.0}] [expr {$hi + 0.075}]
+    pfd_rect poly [expr {$ga - $l / 2.0}] [expr {$hi - 0.15}] $x_ref [expr {$hi + 0.15}]
     pfd_pcont $x_ref $hi
-    set in_pin [list [expr {$a0 + 0.26}] [expr {$hi - 0.08}] [expr {$e1 - 0.26}] [expr {$hi + 0.08}]]
+    set in_pin [list $pad_left $pad_low $pad_right $pad_high]
     pfd_rect m1 {*}$in_pin
 
     # SLAVE GATE: SB = !(S | REF & M)
@@ -426,6 +436,77 @@ proc vultar::pfd_reset {x_start} {
     return [dict create r05 $r05 r15 $r15 u1 $u1 right [expr {$u1 + 0.15}]]
 }
 
+# DECAP IN THE UPPER RIGHT
+# NMOS fingers with their gates on VDD and PMOS fingers with their gates on
+# VSS, the PMOS strip half a pitch right of the NMOS strip. Each gate's poly
+# contact sits in the lane between the rows over a contact column of the
+# other strip, which carries the rail that the gate needs. x0 is the first
+# NMOS contact and x_via the DN via in the same lane. The gate length fills
+# the row up to the last PMOS gate's pSD clearance from the right edge,
+# which is psd_clear plus the 0.12 um more pSD that Magic grows round a gate
+# than round diffusion; psd_gate alone left a pSD notch against
+# sg13g2_slgcp_1.
+
+proc vultar::pfd_decap {x0 x_via width} {
+    variable T
+    variable pfd
+    variable pfd_flip
+    variable rule
+    variable mos_rule
+    variable psd_clear
+    variable psd_stretch
+    set pfd_flip 1
+    set fingers 2
+    set nw $pfd(n_wide)
+    set pw $pfd(p_wide)
+    set gap [expr {$rule(cont) + 2 * $rule(cont_gate)}]
+    set clear [expr {$psd_clear + 0.12}]
+    set length [expr {floor(($width - $clear - $x0 - $fingers * $gap) / ($fingers + 0.5) / 0.01 + 1e-6) * 0.01}]
+    set pitch [expr {$length + $gap}]
+    if {$x0 + $pitch / 2.0 - 0.13 < $x_via + 0.15 + $rule(metal1_space) - 1e-9} {
+        error "vultar::pfd_decap: a gate length of [format %.2f $length] um brings the first gate contact too near the DN via"
+    }
+
+    # Contact columns: NMOS to VSS, PMOS to VDD
+    set n_right [expr {$x0 + $fingers * $pitch + $rule(cont) / 2.0 + $rule(diff_cont)}]
+    set p_left [expr {$x0 + $pitch / 2.0 - $rule(cont) / 2.0 - $rule(diff_cont)}]
+    set p_right [expr {$n_right + $pitch / 2.0}]
+    if {$width - $p_right < $psd_stretch - 1e-9} {
+        set p_right [expr {$width - $T(edge_diff)}]
+    }
+    pfd_diff n [expr {$x0 - $rule(cont) / 2.0 - $rule(diff_cont)}] $n_right $nw
+    pfd_diff p $p_left $p_right $pw
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xn [expr {$x0 + $k * $pitch}]
+        set xp [expr {$xn + $pitch / 2.0}]
+        pfd_contact n $xn $nw
+        pfd_vss $xn
+        pfd_contact p $xp $pw
+        pfd_vdd $xp $pw
+    }
+
+    # Gates, each with its contact pad one poly space from the other strip's gates
+    set y_ntab [expr {$pfd(p_bottom) - $rule(poly_end) - $mos_rule(poly_space) - 0.15}]
+    set y_ptab [expr {$pfd(n_top) + $rule(poly_end) + $mos_rule(poly_space) + 0.15}]
+    set half [expr {$length / 2.0}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        set xg [expr {$x0 + ($k + 0.5) * $pitch}]
+        pfd_rect poly [expr {$xg - $half}] [expr {$pfd(n_top) - $nw - $rule(poly_end)}] \
+            [expr {$xg + $half}] [expr {$pfd(n_top) + $rule(poly_end)}]
+        pfd_pcont $xg $y_ntab
+        pfd_fall $xg $y_ntab
+    }
+    for {set k 1} {$k <= $fingers} {incr k} {
+        set xg [expr {$x0 + $k * $pitch}]
+        pfd_rect poly [expr {$xg - $half}] [expr {$pfd(p_bottom) - $rule(poly_end)}] \
+            [expr {$xg + $half}] [expr {$pfd(p_bottom) + $pw + $rule(poly_end)}]
+        pfd_pcont $xg $y_ptab
+        pfd_rise $xg $y_ptab
+    }
+    set pfd_flip 0
+    return [dict create fingers $fingers length $length n_width $nw p_width $pw]
+}
+
 # CELL
 
 proc vultar::pfd {cell} {
@@ -464,6 +545,8 @@ proc vultar::pfd {cell} {
     if {$width - $right < 0.56} {
         pfd_diff p $right [expr {$width - $T(edge_diff)}] $pfd(p_wide)
     }
+
+    set decap [pfd_decap $x_reset $r05 $width]
 
     # RAILS, WELLS, TAPS
     rails $width

@@ -72,4 +72,8 @@ XMRC1 RB2 R1 VDD VDD sg13_lv_pmos w=0.84u l=0.3u ng=1 m=1
 XMRC2 RB2 R1 VSS VSS sg13_lv_nmos w=0.42u l=0.3u ng=1 m=1
 XMRD1 RST RB2 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMRD2 RST RB2 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+
+* DECAP, UPPER RIGHT
+XMD1 VSS VDD VSS VSS sg13_lv_nmos w=0.74u l=1.56u ng=1 m=2
+XMD2 VDD VSS VDD VDD sg13_lv_pmos w=1.12u l=1.56u ng=1 m=2
 .ends vultar_pfd_1
