@@ -77,7 +77,11 @@ proc pins::reason {key} {
             return [string trim $text]
         }
     }
-    return "exit status $status($key) with no message"
+    set last [lindex [split [string trim $output($key)] \n] end]
+    if {$last eq ""} {
+        return "exit status $status($key) with no message"
+    }
+    return "exit status $status($key) after: $last"
 }
 
 # READING A RUN

@@ -99,6 +99,15 @@ test pin-access-timeout {a run that does not finish fails} -body {
     unset ::env(PIN_ACCESS_TIMEOUT)
 } -result {1 1}
 
+test pin-access-no-openroad {a machine without OpenROAD fails} -body {
+    set path $::env(PATH)
+    set ::env(PATH) /usr/bin:/bin
+    lassign [check_pins [file join $cases pin_access_boxed.lef] case_boxed] code output
+    list $code [summary $output]
+} -cleanup {
+    set ::env(PATH) $path
+} -match glob -result {1 {pin_access: error case_boxed: exit status 127 after: *openroad*}}
+
 # READING A RUN
 
 proc read_run {name code cell pin} {
@@ -139,6 +148,6 @@ test pin-access-read-unknown {DRT-0073 on an instance that is no placement fails
 
 test pin-access-read-crashed {a run that stopped with no DRT-0073 fails} -body {
     read_run pin_access_no_summary.out 139 case_boxed A
-} -result {error {case_boxed A: exit status 139 with no message}}
+} -result {error {case_boxed A: exit status 139 after: pin_access: none p1_0_R0}}
 
 cleanupTests
