@@ -504,7 +504,6 @@ proc vultar::pfd_decap {x0 x_via width} {
         pfd_rise $xg $y_ptab
     }
     set pfd_flip 0
-    return [dict create fingers $fingers length $length n_width $nw p_width $pw]
 }
 
 # CELL
@@ -546,7 +545,7 @@ proc vultar::pfd {cell} {
         pfd_diff p $right [expr {$width - $T(edge_diff)}] $pfd(p_wide)
     }
 
-    set decap [pfd_decap $x_reset $r05 $width]
+    pfd_decap $x_reset $r05 $width
 
     # RAILS, WELLS, TAPS
     rails $width
