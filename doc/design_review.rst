@@ -334,8 +334,16 @@ Findings of the plan review and the first cell
        8 y phases of a vultar_dh row, in R0 and MX, with the core origin on
        the 0.06 um grid. The PFD's pins are redrawn.
      - ``tests/pin_access.test``, which runs OpenROAD's ``pin_access`` over
-       every cell at every phase and both flips, and the fault
-       ``pfd_fb_old``, which restores the old FB shape and must fail it.
+       every cell at every phase and both flips, one pin at a time, and the
+       fault ``pfd_fb_old``, which restores the old FB shape and must fail
+       it. On the old layout this check named 168 misses: REF as well as FB
+       at y phases 0, 0.06, 0.12, 0.24, 0.30 and 0.36 um, at every x phase
+       and in both flips. OpenROAD names only the first pin of a cell
+       without an access point, so the review's block, with both pins
+       connected, showed FB alone. ``study/pins/block.tcl`` placed and
+       routed three of each vultar cell among 240 kit cells at two core
+       offsets one row apart, and detailed routing ended with 0 violations
+       in both runs.
    * - R24
      - The same block reported 0 antenna violations, but the LEF carried no
        ANTENNAGATEAREA or ANTENNADIFFAREA, so no vultar pin was checked.

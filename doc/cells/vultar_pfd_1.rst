@@ -95,6 +95,22 @@ with 300 fF on each.
      - 1.12, 0.74
      - RST = !RB2
 
+.. list-table:: Decap
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W x L (um)
+     - Connection
+   * - MD1
+     - sg13_lv_nmos, 2 fingers
+     - 0.74 x 1.56
+     - gate on VDD, source, drain and bulk on VSS
+   * - MD2
+     - sg13_lv_pmos, 2 fingers
+     - 1.12 x 1.56
+     - gate on VSS, source, drain and bulk on VDD
+
 Layout
 ------
 
@@ -103,6 +119,16 @@ stands in the lower row and the FB side in the upper row, drawn by the same
 procedure of ``layout/pfd.tcl`` mirrored about the middle rail, so both
 sides have the same wiring at the same x positions. The reset chain stands
 at the right end of the lower row, and RST runs to both sides on Metal2.
+The decap fills the upper row right of the FB side.
+
+REF and FB are Metal1 pads of 0.50 um by 0.52 um (REF at x = 4.20 to
+4.70 um, y = 1.38 to 1.90 um, and FB mirrored about the middle rail), each
+with its poly contact in the middle. A pad is wide enough to hold a Via1 at
+every Metal2 and Metal1 track phase. The first layout drew FB as a 0.16 um
+Metal1 bar closed in by other shapes, and OpenROAD found no access point
+for it on every second row (finding R23 of the design review).
+``tests/pin_access.test`` runs ``pin_access`` on every pin of the cell at
+the 7 x phases and 8 y phases of a vultar_dh row, in R0 and MX.
 
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
 sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the

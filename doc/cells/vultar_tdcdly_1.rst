@@ -128,25 +128,27 @@ as much from the supply, in 2.5 times the area of sg13g2_buf_1 and 1.7 times
 that of an inverter pair. At the typical corner:
 
 - Against the inverter pair it is quieter, with a 7% lower peak VDD current
-  (0.208 mA against 0.224 mA) and 12% less charge per stage over a rise and a
+  (0.208 mA against 0.224 mA) and 11% less charge per stage over a rise and a
   fall (14.6 fC against 16.5 fC).
 - Against sg13g2_buf_1 it is not. Its peak VDD current is 6% higher (0.208 mA
-  against 0.197 mA), the VSS peaks differ by under 1%, and it draws about 1%
-  less charge over a rise and a fall. The buffer is 3% slower per stage
-  (60.6 ps against 58.9 ps).
-- It matches best, 0.06% against 0.18% for sg13g2_buf_1 and 1.65% for the
-  pair. At the slow corner it matches worst (1.79% against 0.50% and 1.15%),
-  and at the fast corner it ties with the pair (0.97%) behind sg13g2_buf_1
-  (0.30%). Every line stays well inside 5%.
+  against 0.197 mA), the VSS peaks differ by about 1%, and it draws under 1%
+  less charge over a rise and a fall. The buffer is 2% slower per stage
+  (60.6 ps against 59.4 ps).
+- It matches best, 0.01% against 0.18% for sg13g2_buf_1 and 1.65% for the
+  pair. At the slow corner it matches worst (1.87% against 0.50% and 1.15%),
+  and at the fast corner it ties with the pair (1.02% against 0.98%) behind
+  sg13g2_buf_1 (0.30%). Every line stays well inside 5%.
 
 The element therefore does not earn its area on the supply figures, which
-the TDC's users need most, against sg13g2_buf_1. It wins only on its match
+the TDC's users need most, against sg13g2_buf_1, and stands in
+``signoff/pending`` until it is redrawn. It wins only on its match
 at the typical corner and on its supply figures against the inverter pair.
 The kit's netlists are simulated with the models' own estimate of the
 parasitics (pre_layout=1), and our cell from its extraction. We therefore ran
 the driver once more with the three kit cells extracted by ``signoff
 extract`` (``tclsh doc/cells/tdc_line.tcl -corners typ_1p20V_25C
--kit-netlist`` on the three netlists, at commit 850207b). There the peak VDD
+-kit-netlist`` on the three netlists, at commit 850207b, before the decap
+was drawn). There the peak VDD
 current of vultar_tdcdly_1 was 0.213 mA against 0.197 mA for sg13g2_buf_1,
 the buffer was 2% to 3% slower, and the pair was 7% to 10% faster than our cell,
 so the conclusion above stands.

@@ -90,6 +90,7 @@ finds nothing.
 | Magic 8.3 with the kit's tech file | cell layout (`layout/`, `cells/`) and the LEF writer (`lef/`) |
 | KLayout with the kit's SG13_dev PCells | the npn13G2 and rppd PCell GDS (`layout/npn13g2.py`, `layout/rppd.py`) |
 | ngspice 45 | characterisation (`char/`), benches (`benches/`) and studies |
+| OpenROAD | the pin-access check (`lef/pin_access.tcl`, every signal pin at the 7 x 8 track phases of a vultar_dh row, in R0 and MX) and the scratch block of `study/pins/` |
 | gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`, `make drive`) and their tests |
 | tclsh 8.6 with tcltest | the project's tests (`tests/`) |
 
@@ -120,14 +121,15 @@ and requires a check or one of our tests to fail.
 | `packages.txt` | the Debian packages and machine tools the project uses, read by the Makefile and `.ci/run` |
 | `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
-| `lef/` | the LEF writer and the committed `vultar.lef` |
+| `lef/` | the LEF writer, with each signal pin's antenna areas as Magic measures them, the LEF checks, the pin-access check and the committed `vultar.lef` |
 | `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
 | `lib/` | committed Liberty of the typical and slow corners |
 | `benches/` | ngspice decks that sign-off runs over the corners, and the supply bench (`supply.tcl`), which runs each cell through 10 ohm supply leads, and the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16 |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
+| `study/pins/` | a scratch block of every vultar cell among kit cells, placed and routed in OpenROAD (`openroad -exit -no_init study/pins/block.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
 | `tests/` | tcltest files (`tclsh tests/all.tcl [FILE.test ...]`), `cases/` (inputs written here), `faults/` (planted bugs) |
-| `doc/` | cell datasheets and `design_review.rst` |
+| `doc/` | cell datasheets and `design_review.rst`; the decap fragments of the datasheets come from `make decap` and the TDC line's from `make tdcline`, neither run by CI |
 | `reports/` | `ci_times.md` and its generator, the supply figures of each characterised corner, and `tdc_line.csv`, the TDC line beside lines of kit cells (`make tdcline`, not run by CI) |
 
 `make commit-views` copies the built LEF, Liberty, supply figures and Verilog
