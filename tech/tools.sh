@@ -57,3 +57,7 @@ if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
     echo "tools: the ihp-sg13g2 kit is missing under ${PDK_ROOT:-/opt/pdk}"
     exit 1
 fi
+if [ ! -d "${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2" ]; then
+    echo "tools: OpenROAD-flow-scripts' ihp-sg13g2 platform is missing under ${FLOW_HOME:-/opt/orfs/flow} (set FLOW_HOME)"
+    exit 1
+fi
