@@ -24,10 +24,10 @@ module vultar_pfd_1 (UP, DN, REF, FB);
     assign DN = IQD;
 
     specify
-        (posedge REF => (UP +: 1'b1)) = (0.192457);
-        (posedge FB => (UP +: 1'b1)) = (0.735227);
-        (posedge FB => (DN +: 1'b1)) = (0.193067);
-        (posedge REF => (DN +: 1'b1)) = (0.731177);
+        (posedge REF => (UP +: 1'b1)) = (0.191917);
+        (posedge FB => (UP +: 1'b1)) = (0.734987);
+        (posedge FB => (DN +: 1'b1)) = (0.192677);
+        (posedge REF => (DN +: 1'b1)) = (0.730797);
     endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module vultar_tdcdly_1 (Y, A);
     assign Y = A;
 
     specify
-        (A => Y) = (0.147617, 0.144697);
+        (A => Y) = (0.148367, 0.145477);
     endspecify
 endmodule
 `endcelldefine
