@@ -131,10 +131,11 @@ for it on every second row (finding R23 of the design review).
 the 7 x phases and 8 y phases of a vultar_dh row, in R0 and MX.
 
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
-sg13g2_nand2_1 and sg13g2_fill_2, the LEF check and the logic check at the
-three corners pass in ``signoff run signoff/vultar.toml`` of 2026-12-19
-(SIGNOFF OPEN, for rows of cells not drawn yet), and ``tests/stack.test``
-passes the cell stacked on itself in every flip. That run reports 123.38 um2 of area and 24.33 fF of extracted
+sg13g2_nand2_1, sg13g2_fill_2, sg13g2_slgcp_1, sg13g2_dlhq_1 and
+sg13g2_o21ai_1, the LEF check and the logic check at the three corners pass
+in ``signoff run signoff/vultar.toml`` of 2026-12-20 (SIGNOFF OPEN, for
+rows of cells not drawn yet), and ``tests/stack.test`` passes the cell
+stacked on itself in every flip. That run reports 123.38 um2 of area and 26.09 fF of extracted
 wiring.
 
 Liberty form

@@ -71,7 +71,7 @@ sg13g2_nand2_1, sg13g2_fill_2, sg13g2_slgcp_1, sg13g2_dlhq_1 and
 sg13g2_o21ai_1, the LEF check and the logic check at the three corners
 pass in ``signoff run signoff/vultar.toml`` of 2026-12-20, and
 ``tests/stack.test`` passes the cell stacked on itself in every flip. That
-run reports 18.14 um2 of area and 1.79 fF of extracted wiring.
+run reports 18.14 um2 of area and 2.12 fF of extracted wiring.
 
 Timing and supply current
 -------------------------
