@@ -1,5 +1,11 @@
 # Helpers shared by the test files.
 
+# A make started by a test is a make of its own, with its own tool check,
+# even when the tests run under make test
+foreach name {MAKELEVEL MAKEFLAGS MFLAGS MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
+
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
 # Exit code and merged output of a command; a command that cannot start is an error
