@@ -326,9 +326,9 @@ Findings of the plan review and the first cell
      - vultar_pfd_1 in a scratch block of every cell. Its FB pin, a 0.16 um
        Metal1 bar with obstructions 0.18 to 0.20 um away, had no access
        point on rows whose origin has y mod 0.48 um of 0.30 or 0.06 um, and
-       detailed routing stopped with DRT-0073 unless the PFD was held by hand
-       on the other rows. Sign-off's routed check passed the hand-placed
-       block.
+       detailed routing stopped with DRT-0073 unless the PFD was fixed on the
+       other rows before routing. Sign-off's routed check passed the block
+       with the PFD fixed.
      - high
      - Every signal pin has an access point at each of the 7 x phases and
        8 y phases of a vultar_dh row, in R0 and MX, with the core origin on

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 # OpenROAD's pin_access on every pin of every cell at the 7 x 8 track phases,
 # in R0 and MX. The first vultar_pfd_1 routed in a block only where it was
-# held by hand, because FB had no access point on most rows.
+# fixed before routing, because FB had no access point on most rows.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests support.tcl]

@@ -217,7 +217,7 @@ proc drive::commit {sources} {
     return "commit $hash with local changes to [join [lsort -unique $changed] {, }]"
 }
 
-# The make target, or the script run by hand, and the commit
+# The make target, or the script run on its own, and the commit
 proc drive::run_text {target sources} {
     variable generator
     return "[expr {$target eq "" ? "tclsh $generator" : "make $target"}] at [commit $sources]"

@@ -144,7 +144,7 @@ Liberty form
 Finding R6 of the design review asked which Liberty form sign-off accepts
 for a reset that depends on both registers. We tried it with
 ``signoff run tests/cases/pfd_rst_trial.toml --only liberty`` on a Liberty
-file written by hand (``tests/cases/pfd_rst_trial.lib``) before
+file written for the trial (``tests/cases/pfd_rst_trial.lib``) before
 characterising the cell.
 
 * Two ff groups ``IQU`` and ``IQD`` with ``clocked_on`` REF and FB, each

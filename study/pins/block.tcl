@@ -1,4 +1,4 @@
-# Places and routes every vultar cell among kit cells in a scratch block, with no cell held by hand.
+# Places and routes every vultar cell among kit cells in a scratch block, with no cell fixed in place.
 # Usage: [BLOCK_SHIFT=ROWS] [BLOCK_LEF=LEF] openroad -exit -no_init study/pins/block.tcl
 # BLOCK_SHIFT moves the core up by sg13g2 rows; BLOCK_LEF defaults to build/lef/vultar.lef.
 
