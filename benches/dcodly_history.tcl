@@ -2,8 +2,14 @@ namespace eval history {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell vultar_dcodly_1
     variable code {D0 1 D1 1 D2 1}      ;# the side state that the tables hold
-    variable transitions {0.01 0.1768}  ;# ns, 20% to 80%
-    variable loads {0.001 0.006694 0.04481 0.3}
+    variable transitions {0.01 0.1768}  ;# ns, 20% to 80%, of both histories
+
+    # A stage of a running ring drives the input of the next one, a few fF,
+    # so the running history is judged at the two light loads only
+    variable loads {
+        settled {0.001 0.006694 0.04481 0.3}
+        running {0.001 0.006694}
+    }
     variable grid_tolerance 1e-3        ;# relative, against the Liberty's indexes
     variable share 0.05                 ;# of the ngspice figure
     variable floor 0.002                ;# ns
@@ -143,7 +149,7 @@ proc history::nodes {netlist} {
 # DECKS
 # Each deck prints one line:
 # edge a_mid= y_rise= y_mid= y_high= y_low= peak= (times in ps, peak in V)
-# where y_rise is Y's 50% rise of the running history and y_high is left out
+# where y_rise is Y's 50% rise of the running history and y_high is missing
 # when Y never reached the 80% level before it fell.
 
 proc history::number {value} {
@@ -287,35 +293,25 @@ proc history::edge {log history vdd} {
     return [dict create delay [expr {($y_mid - $a_mid) * 1e-3}] slew $slew peak $peak]
 }
 
-# Figures of one point and history, as name and value pairs, and the ratios
-# that count. A Liberty table describes a fall from the high rail, so a
-# running point where Y stayed under 90% of VDD is printed and left out, and
-# a settled one is an error.
+# Figures of one point and history, as name and value pairs, and its
+# cell_fall and fall_transition ratios. A Liberty table describes a fall from
+# the high rail, so a run where Y stayed under 90% of VDD is an error.
 proc history::point_figures {tables history transition load edge vdd} {
     variable rail_share
     set name ${history}_[label $transition $load]
+    set peak [dict get $edge peak]
+    if {$peak < $rail_share * $vdd} {
+        fail "Y of the run $name stood at $peak V before its fall, under [format %g [expr {100 * $rail_share}]]% of VDD"
+    }
     set fall_table [table_value $tables cell_fall $transition $load]
     set slew_table [table_value $tables fall_transition $transition $load]
     set delay [dict get $edge delay]
-    set peak [dict get $edge peak]
-    set ratios [list [ratio $fall_table $delay]]
-    set figures [list ${name}_fall_ps [expr {1e3 * $delay}] ${name}_fall_table_ps [expr {1e3 * $fall_table}] \
-        ${name}_fall_ratio [lindex $ratios 0]]
     set slew [dict get $edge slew]
-    if {$slew ne ""} {
-        lappend ratios [ratio $slew_table $slew]
-        lappend figures ${name}_slew_ps [expr {1e3 * $slew}] ${name}_slew_table_ps [expr {1e3 * $slew_table}] \
-            ${name}_slew_ratio [lindex $ratios 1]
-    }
-    set judged [expr {$peak >= $rail_share * $vdd}]
-    if {!$judged && $history eq "settled"} {
-        fail "Y of the run $name stood at $peak V before its fall, under [format %g [expr {100 * $rail_share}]]% of VDD"
-    }
-    if {$slew eq "" && $judged} {
-        fail "the run $name has no slew, although Y reached $peak V"
-    }
-    lappend figures ${name}_peak_v $peak ${name}_judged $judged
-    return [list $figures [expr {$judged ? $ratios : {}}]]
+    set ratios [list [ratio $fall_table $delay] [ratio $slew_table $slew]]
+    set figures [list ${name}_fall_ps [expr {1e3 * $delay}] ${name}_fall_table_ps [expr {1e3 * $fall_table}] \
+        ${name}_fall_ratio [lindex $ratios 0] ${name}_slew_ps [expr {1e3 * $slew}] \
+        ${name}_slew_table_ps [expr {1e3 * $slew_table}] ${name}_slew_ratio [lindex $ratios 1] ${name}_peak_v $peak]
+    return [list $figures $ratios]
 }
 
 # INPUTS
@@ -341,25 +337,20 @@ proc history::environment {} {
 # MAIN
 
 # Worst ratio of each history over its points, each point given as
-# {history figures ratios}, then the count of running points left out and
-# every point's figures
+# {history figures ratios}, then every point's figures
 proc history::summary {points} {
     set ratios {settled {} running {}}
     set figures {}
-    set left_out 0
     foreach point $points {
         lassign $point history point_figures point_ratios
         if {![dict exists $ratios $history]} {
             fail "unknown history $history"
         }
-        if {![llength $point_ratios]} {
-            incr left_out
-        }
         dict lappend ratios $history {*}$point_ratios
         lappend figures {*}$point_figures
     }
     return [concat [list settled_worst [greatest [dict get $ratios settled]] \
-        running_worst [greatest [dict get $ratios running]] running_left_out $left_out] $figures]
+        running_worst [greatest [dict get $ratios running]]] $figures]
 }
 
 proc history::main {arguments} {
@@ -374,14 +365,17 @@ proc history::main {arguments} {
         switch -- $option {
             -liberty {set arguments [lassign $arguments path]}
             -transitions {set arguments [lassign $arguments point_transitions]}
-            -loads {set arguments [lassign $arguments point_loads]}
+            -loads {
+                set arguments [lassign $arguments chosen]
+                set point_loads [dict create settled $chosen running $chosen]
+            }
             default {fail "unknown option $option"}
         }
     }
     if {[llength $arguments]} {
         fail "usage: tclsh benches/dcodly_history.tcl ?-liberty PATH? ?-transitions NS_LIST? ?-loads PF_LIST?"
     }
-    foreach value [concat $point_transitions $point_loads] {
+    foreach value [concat $point_transitions {*}[dict values $point_loads]] {
         if {![string is double -strict $value] || $value <= 0} {
             fail "'$value' is not a transition in ns or a load in pF"
         }
@@ -396,10 +390,12 @@ proc history::main {arguments} {
     # Every point is looked up before any run, so that an index without it
     # stops the bench at once
     set tables [tables $path]
-    foreach transition $point_transitions {
-        foreach load $point_loads {
-            foreach kind {cell_fall fall_transition} {
-                table_value $tables $kind $transition $load
+    foreach history {settled running} {
+        foreach transition $point_transitions {
+            foreach load [dict get $point_loads $history] {
+                foreach kind {cell_fall fall_transition} {
+                    table_value $tables $kind $transition $load
+                }
             }
         }
     }
@@ -409,7 +405,7 @@ proc history::main {arguments} {
     set runs {}
     foreach history {settled running} {
         foreach transition $point_transitions {
-            foreach load $point_loads {
+            foreach load [dict get $point_loads $history] {
                 set text [${history}_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $nodes $vdd $corner $transition $load]
                 set run [spice::prepare [file join $folder ${history}_[label $transition $load]] $text]
                 lappend runs [list $history $transition $load $run]

@@ -115,17 +115,21 @@ test history-summary-1 {each history's worst is taken over both tables of every 
         {settled {a 1} {0.3 1.7}} {settled {b 2} {2.5 0.1}}
         {running {c 3} {0.4 0.2}} {running {d 4} {0.1 0.9}}
     }
-    list [lrange [history::summary $points] 0 5] [lrange [history::summary [lreverse $points]] 0 5]
-} -result {{settled_worst 2.5 running_worst 0.9 running_left_out 0} {settled_worst 2.5 running_worst 0.9 running_left_out 0}}
+    list [lrange [history::summary $points] 0 3] [lrange [history::summary [lreverse $points]] 0 3]
+} -result {{settled_worst 2.5 running_worst 0.9} {settled_worst 2.5 running_worst 0.9}}
 
-test history-summary-2 {a running point left out is counted and does not set the worst} -body {
-    set points {{settled {} {0.2 0.3}} {running {e 5} {}} {running {} {0.3 0.2}}}
+test history-summary-2 {every point's figures follow the two worst, in the order of the points} -body {
+    set points {{running {e 5} {0.1 0.2}} {settled {f 6 g 7} {0.2 0.3}} {running {h 8} {0.3 0.2}}}
     history::summary $points
-} -result {settled_worst 0.3 running_worst 0.3 running_left_out 1 e 5}
+} -result {settled_worst 0.3 running_worst 0.3 e 5 f 6 g 7 h 8}
 
-test history-summary-3 {a history with every point left out fails} -body {
-    history::summary {{settled {} {0.2 0.3}} {running {} {}}}
+test history-summary-3 {a history without a point fails} -body {
+    history::summary {{settled {} {0.2 0.3}}}
 } -returnCodes error -result {no ratio to take the greatest of}
+
+test history-summary-4 {the settled history holds four loads and the running history the two light ones, at both transitions} -body {
+    list $history::transitions [dict get $history::loads settled] [dict get $history::loads running]
+} -result {{0.01 0.1768} {0.001 0.006694 0.04481 0.3} {0.001 0.006694}}
 
 # HISTORY BENCH, GRID AND TABLES
 test history-grid-1 {a value within 1e-3 of an index entry is found and one just past is not} -body {
@@ -227,16 +231,20 @@ test history-edge-4 {crossings out of order or a missing 80% crossing of a full 
 the settled run has Y at 80% at 150 ps, not before its 50% at 148.333 ps
 the settled run has no 80% fall of Y, although Y reached 1.2 V}
 
-# Y peaked at 0.9 V (75% of VDD), so it has no 80% crossing and the point is
-# left out of the running history, and is an error in the settled one
-test history-point-1 {a point where Y stayed under 90% of VDD is left out of the running history and fails the settled one} -body {
+# Y peaked at 0.9 V (75% of VDD), so it has no 80% crossing and no slew
+test history-point-1 {a point where Y stayed under 90% of VDD fails in either history} -body {
     set tables [history::tables $case_liberty]
     set log "edge a_mid=1500 y_rise=500 y_mid=1540 y_low=1800 peak=0.9"
     set edge [history::edge $log running $vdd]
-    lassign [history::point_figures $tables running 0.01 0.3 $edge $vdd] figures ratios
-    list [dict get $figures running_t0p01_c0p3_judged] [dict exists $figures running_t0p01_c0p3_slew_ps] $ratios \
-        [catch {history::point_figures $tables settled 0.01 0.3 $edge $vdd} message] $message
-} -result {0 0 {} 1 {Y of the run settled_t0p01_c0p3 stood at 0.9 V before its fall, under 90% of VDD}}
+    set messages {}
+    foreach history {running settled} {
+        catch {history::point_figures $tables $history 0.01 0.3 $edge $vdd} message
+        lappend messages $message
+    }
+    join [list [dict get $edge slew] {*}$messages] \n
+} -result {
+Y of the run running_t0p01_c0p3 stood at 0.9 V before its fall, under 90% of VDD
+Y of the run settled_t0p01_c0p3 stood at 0.9 V before its fall, under 90% of VDD}
 
 test history-point-2 {a point gives its cell_fall ratio, then its fall_transition ratio, against the table's own values} -body {
     set tables [history::tables $case_liberty]
@@ -245,6 +253,17 @@ test history-point-2 {a point gives its cell_fall ratio, then its fall_transitio
     list [lmap ratio $ratios {format %.3f $ratio}] [dict get $figures settled_t0p1768_c0p001_fall_table_ps] \
         [dict get $figures settled_t0p1768_c0p001_slew_table_ps]
 } -result {{4.250 4.200} 21.0 121.0}
+
+# Y peaked at 1.05 V (87.5% of VDD) past its 80% crossing, then at 1.09 V
+test history-point-3 {a point where Y fell from just under 90% of VDD fails although it has a slew, and one just over passes} -body {
+    set tables [history::tables $case_liberty]
+    set log "edge a_mid=1500 y_rise=500 y_mid=1540 y_low=1800 peak=1.05 y_high=1510"
+    set edge [history::edge $log running $vdd]
+    set failed [catch {history::point_figures $tables running 0.01 0.006694 $edge $vdd} message]
+    dict set edge peak 1.09
+    lassign [history::point_figures $tables running 0.01 0.006694 $edge $vdd] figures ratios
+    list [format %.3f [dict get $edge slew]] $failed $message [llength $ratios]
+} -result {0.290 1 {Y of the run running_t0p01_c0p006694 stood at 1.05 V before its fall, under 90% of VDD} 2}
 
 # PATH BENCH, MARGIN
 # At 100 ps OpenSTA may be 5 ps faster, at 20 ps it may be 2 ps faster.
@@ -441,7 +460,7 @@ test history-live-1 {one point prints every figure, and each worst is the greate
     set figures [history_live]
     set missing {}
     foreach history {settled running} {
-        foreach figure {fall_ps fall_table_ps fall_ratio slew_ps slew_table_ps slew_ratio peak_v judged} {
+        foreach figure {fall_ps fall_table_ps fall_ratio slew_ps slew_table_ps slew_ratio peak_v} {
             if {![dict exists $figures ${history}_t0p01_c0p001_$figure]} {
                 lappend missing ${history}_t0p01_c0p001_$figure
             }
@@ -455,9 +474,9 @@ test history-live-1 {one point prints every figure, and each worst is the greate
     }
     set arc [lindex [dict get [liberty::read $liberty vultar_dcodly_1] Y arcs] 0]
     set table [expr {1e3 * [lindex [dict get $arc cell_fall] 0 0]}]
-    list $missing $worst [dict get $figures running_left_out] \
+    list $missing $worst [dict size $figures] \
         [expr {abs([dict get $figures settled_t0p01_c0p001_fall_table_ps] - $table) < 1e-3}]
-} -result {{} {1 1} 0 1}
+} -result {{} {1 1} 16 1}
 
 # The hand-written deck starts from rest at another time, with another time
 # step and the deck's own .meas
@@ -476,6 +495,14 @@ test history-live-2 {the settled fall and slew agree with a hand-written deck wi
     list [expr {abs([dict get $figures settled_t0p01_c0p001_fall_ps] / [dict get $hand hand_fall_ps] - 1) < 0.02}] \
         [expr {abs([dict get $figures settled_t0p01_c0p001_slew_ps] / [dict get $hand hand_slew_ps] - 1) < 0.02}]
 } -result {1 1}
+
+# At 300 fF the settled stage starts from the rail, but the running one has
+# Y at about 80% of VDD when A rises
+test history-live-3 {a running point at 300 fF stops the bench with one line and no figure} -body {
+    lassign [script_run dcodly_history.tcl {-transitions 0.01 -loads 0.3} [history_environment live_heavy]] code output errors
+    list $code $output [regsub {stood at \S+ V} $errors {stood at X V}]
+} -result {1 {} {dcodly_history: Y of the run running_t0p01_c0p3 stood at X V before its fall, under 90% of VDD
+}}
 
 # PATH BENCH, LIVE
 # The deck on the extracted netlists and the kit's cells at the typical
@@ -568,5 +595,22 @@ test path-live-2 {OpenSTA's rise of the second vultar_dcodly_1 is the Liberty's 
     set timed [dict get $figures dco2_first_sta_ps]
     list [expr {abs($timed - $hand) < 0.05 ? "ok" : "OpenSTA $timed ps, by hand $hand ps"}] [expr {abs($timed - $other) > 10}]
 } -result {ok 1}
+
+# The hand-written deck holds only the driver, the first vultar_tdcdly_1 and
+# its load, starts from rest at another time, with another time step and the
+# deck's own .meas
+test path-live-3 {the first vultar_tdcdly_1's delay on the first rise agrees with a hand-written deck within 2%} -body {
+    lassign [path_live] folder figures
+    set text "* hand check\n.include [header]\n"
+    append text ".include [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\n"
+    append text ".include [file join $root build extracted vultar_tdcdly_1.spice]\n"
+    append text ".include [file join $root tests cases dcodly_path_hand.sp]\n"
+    set log [spice::run [spice::prepare [file join $scratch path_hand] $text]]
+    if {![regexp -line {^hand_tdc_ps\s*=\s*(\S+)} $log all hand]} {
+        error "the hand deck printed no hand_tdc_ps"
+    }
+    set bench [dict get $figures tdc1_first_ngspice_ps]
+    expr {abs($bench / $hand - 1) < 0.02 ? "ok" : "bench $bench ps, hand deck $hand ps"}
+} -result ok
 
 cleanupTests

@@ -125,7 +125,7 @@ and requires a check or one of our tests to fail.
 | `lef/` | the LEF writer, with each signal pin's antenna areas as Magic measures them, the LEF checks, the pin-access check and the committed `vultar.lef` |
 | `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
 | `lib/` | committed Liberty of the typical and slow corners |
-| `benches/` | ngspice decks that sign-off runs over the corners, the supply bench (`supply.tcl`), which runs each cell through 10 ohm supply leads, and the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16, and two benches of vultar_dcodly_1 against its Liberty: `dcodly_history.tcl` re-simulates grid points of its fall from a settled stage and from a running one, and `dcodly_path.sp` times a path of vultar stages in ngspice and in OpenSTA (`dcodly_path.tcl`) |
+| `benches/` | ngspice decks that sign-off runs over the corners, the supply bench (`supply.tcl`), which runs each cell through 10 ohm supply leads, and the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16, and two benches of vultar_dcodly_1 against its Liberty: `dcodly_history.tcl` re-simulates grid points of its fall from a settled stage and, at the light loads, from a running one, and `dcodly_path.sp` times a path of vultar stages in ngspice and in OpenSTA (`dcodly_path.tcl`) |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
 | `study/pins/` | a scratch block of every vultar cell among kit cells, placed and routed in OpenROAD (`openroad -exit -no_init study/pins/block.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
