@@ -375,6 +375,14 @@ Findings of the plan review and the first cell
        or stops with one line naming it.
      - ``tests/tools.test``, which hides gnuplot from PATH in a copy and
        expects that line from ``make`` and ``make test``.
+   * - DCO
+     - vultar_dcodly_1's NMOS switches charged its capacitors towards VDD less
+       a threshold, so its fall tail grew with Y's high time.
+     - high
+     - Capacitors on an internal node buffered to Y, channels held at VSS
+       or VDD.
+     - Rows ``dcodly_history_settled``, ``dcodly_history_running``,
+       ``dcodly_path_sta``.
 
 Cases of the second review of the plan
 --------------------------------------

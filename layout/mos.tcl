@@ -35,13 +35,13 @@ namespace eval vultar {
         input   left
     }
 
-    variable capunit_defaults {
+    variable capstack_defaults {
         x         0.15
-        w_switch  0.42
+        weights   {1}
+        w         0.42
         l_switch  0.13
-        w_cap     0.60
         l_cap     0.60
-        link      0.16
+        w_up      0.42
     }
 }
 
@@ -295,101 +295,157 @@ proc vultar::inverter {args} {
         gate_rail_end [mos_y $half [expr {$mos_row(p_bottom) + $w_p + $rule(poly_end)}]]]
 }
 
-# SWITCHED MOS-CAPACITOR UNIT
+# SWITCHED MOS-CAPACITOR STACK
 
-# An NMOS switch in the lower NMOS row from Y to node C, gated by D, and an
-# NMOS capacitor in the upper NMOS row whose gate is C and whose source,
-# drain and bulk are VSS. The capacitor's gate poly runs down under the
-# middle rail to C, so the ntap strip is cut there. Units placed one pitch
-# apart share the capacitor's VSS contacts, and their links can be joined
-# at y_join, in the upper PMOS row, which the unit leaves empty.
-proc vultar::capunit_check {params} {
-    variable T
-    variable mos_rule
-    variable mos_row
-    variable capunit_defaults
-    mos_check capunit $capunit_defaults $params {x w_switch l_switch w_cap l_cap link} \
-        {w_switch w_cap} {l_switch l_cap}
-    if {[dict get $params link] < $mos_rule(min_length) - 1e-9} {
-        error "vultar::capunit: link = [dict get $params link] um is under the kit's minimum poly width of $mos_rule(min_length) um"
+# One NMOS strip across the lower NMOS row holds every code bit in turn:
+# VSS | D | C | X | C | ... | X | C | D | VSS, with the VSS contacts shared
+# by neighbouring bits. The X gates are the capacitors on the loaded node X,
+# one per unit of the bit's weight, and their channel node C is contacted
+# between them. The two D gates switch C to VSS, and a PMOS in the PMOS row
+# above, gated by D too, holds C at VDD while the bit is off, so that C
+# never floats. The X gates run down to a poly line under the strip, the D
+# gates of a bit up to a poly line over it, and the C contacts up to a
+# Metal1 bar between the two.
+proc vultar::capstack_check {params} {
+    variable capstack_defaults
+    mos_check capstack $capstack_defaults [dict remove $params weights] {x w l_switch l_cap w_up} \
+        {w w_up} {l_switch l_cap}
+    set weights [dict get $params weights]
+    if {![llength $weights]} {
+        error "vultar::capstack: weights is empty"
     }
-    mos_limit capunit w_cap [expr {$mos_row(n_top) - $mos_row(n_bottom_min)}] $params
-    if {[dict get $params x] < $T(edge_diff) - 1e-9} {
-        error "vultar::capunit: x = [dict get $params x] um is under $T(edge_diff) um from the left edge"
+    foreach weight $weights {
+        if {![string is integer -strict $weight] || $weight < 1} {
+            error "vultar::capstack: weight $weight is not a whole number of units"
+        }
     }
+    mos_limit capstack w [capstack_widest] $params
 }
 
-# Pitch, link offset from x and half width of the ntap cut of a unit
-proc vultar::capunit_plan {args} {
-    variable rule
-    variable mos_rule
-    variable capunit_defaults
-    set params [dict merge $capunit_defaults $args]
-    capunit_check $params
-    dict with params {}
-    set switch_width [expr {2 * $rule(diff_cont) + 2 * $rule(cont) + 2 * $rule(cont_gate) + $l_switch}]
-    # Whole 0.01 um, so that the contacts half a pitch from the link stay on the grid
-    set pitch [expr {ceil(max($switch_width + $mos_rule(diff_space), \
-        $l_cap + 2 * $rule(cont_gate) + $rule(cont)) / 0.01 - 1e-6) * 0.01}]
-    set offset [expr {$switch_width - $rule(diff_cont) - $rule(cont) / 2.0}]
-    return [dict create pitch $pitch offset $offset cut_half [expr {$link / 2.0 + $rule(poly_diff)}] \
-        switch_width $switch_width]
-}
-
-proc vultar::capunit {args} {
+# Widest strip that leaves the X line its poly space under the D end caps
+proc vultar::capstack_widest {} {
     variable T
     variable rule
     variable mos_rule
     variable mos_row
-    variable capunit_defaults
+    set line_low [expr {$T(ptap_half) + $rule(poly_diff) + 0.01}]
+    set lowest [expr {$line_low + $mos_rule(min_length) + 0.03 + $mos_rule(poly_space) + $rule(poly_end)}]
+    return [expr {$mos_row(n_top) - max($lowest, $mos_row(n_bottom_min))}]
+}
 
-    set params [dict merge $capunit_defaults $args]
-    capunit_check $params
-    set plan [capunit_plan {*}$args]
+proc vultar::capstack {args} {
+    variable T
+    variable rule
+    variable mos_rule
+    variable mos_row
+    variable capstack_defaults
+
+    set params [dict merge $capstack_defaults $args]
+    capstack_check $params
     dict with params {}
-    set pitch [dict get $plan pitch]
+    set line [expr {$mos_rule(min_length) + 0.03}]
 
-    # Switch, with D contacted under it and C above it. The D pad sits 0.31 um
-    # under the switch, so that its corners keep the Metal1 space from the
-    # contacts on either side of the gate.
-    set s_lo [expr {$mos_row(n_top) - $w_switch}]
-    set s_hi $mos_row(n_top)
-    set y_d [expr {$s_lo - 0.31}]
-    if {$y_d - 0.12 < $T(rail_width) / 2.0 + $rule(metal1_wide_space) - 1e-9} {
-        error "vultar::capunit: w_switch = $w_switch um leaves no room for the gate contact under the switch (at most [format %.3f [expr {$s_hi - 0.87}]] um)"
+    # STRIP
+    set lo [expr {$mos_row(n_top) - $w}]
+    set hi $mos_row(n_top)
+    set items [list {c v0}]
+    set x_gates {}
+    set bit 0
+    foreach weight $weights {
+        lappend items [list g a$bit $l_switch] [list c c${bit}_0]
+        for {set k 1} {$k <= $weight} {incr k} {
+            lappend items [list g x${bit}_$k $l_cap] [list c c${bit}_$k]
+        }
+        lappend items [list g b$bit $l_switch] [list c v[expr {$bit + 1}]]
+        incr bit
     }
-    set switch [strip n $x $s_lo $s_hi [list {c Y} [list g D $l_switch] {c C}]]
-    set x_y [dict get $switch Y]
-    set x_d [dict get $switch D]
-    set x_c [dict get $switch C]
-    pcont $x_d $y_d
-    poly_column $x_d $l_switch $y_d $s_lo
+    set centres [strip n $x $lo $hi $items]
+    set bits [llength $weights]
 
-    # The C pad clears the end of the D gate by the poly space
-    set y_c [expr {$s_hi + $rule(poly_end) + $mos_rule(poly_space) + 0.18}]
-    set y_bus [expr {$y_c + 0.12 + $rule(metal1_wide_space) + 0.12}]
-    pcont $x_c $y_c
-    wire m1 0.16 $x_c [expr {$s_hi - 0.1}] $x_c $y_c
-    wire m1 0.16 $x_y [expr {$s_hi - 0.1}] $x_y $y_bus
-
-    # Capacitor, centred on the link, its VSS contacts half a pitch away
-    lassign [mos_band high [expr {$mos_row(n_top) - $w_cap}] $mos_row(n_top)] c_lo c_hi
-    set extra [expr {($pitch - $l_cap - $rule(cont)) / 2.0 - $rule(cont_gate)}]
-    set c_x0 [expr {$x_c - $pitch / 2.0 - $rule(cont) / 2.0 - $rule(diff_cont)}]
-    set cap [strip n $c_x0 $c_lo $c_hi [list {c L} [list s [expr {$rule(cont_gate) + $extra}]] \
-        [list g G $l_cap] [list s $extra] {c R}]]
-    foreach contact {L R} {
-        wire m1 0.16 [dict get $cap $contact] [expr {$c_hi - 0.1}] [dict get $cap $contact] $T(vss_high_y)
+    # VSS contacts to the lower rail
+    set sources {}
+    for {set bit 0} {$bit <= $bits} {incr bit} {
+        set source [dict get $centres v$bit]
+        lappend sources $source
+        wire m1 0.16 $source [expr {$lo + 0.1}] $source $T(vss_low_y)
     }
-    poly_column $x_c $link $y_c [expr {$c_lo - $rule(poly_end)}]
 
-    set cut_half [dict get $plan cut_half]
-    set right [expr {max([dict get $switch right], [dict get $cap right])}]
-    return [dict create pitch $pitch x_y $x_y x_d $x_d x_c $x_c y_d $y_d y_c $y_c y_bus $y_bus \
-        cut [list [expr {$x_c - $cut_half}] [expr {$x_c + $cut_half}]] \
-        switch_right [dict get $switch right] right $right \
-        reach [expr {$right + $T(edge_diff)}] \
-        y_join [mos_y high [expr {$mos_row(p_bottom) + 0.5}]]]
+    # X gates down to the X line
+    set line_low [expr {$T(ptap_half) + $rule(poly_diff) + 0.01}]
+    set line_high [expr {$line_low + $line}]
+    set bit 0
+    foreach weight $weights {
+        for {set k 1} {$k <= $weight} {incr k} {
+            set gate [dict get $centres x${bit}_$k]
+            lappend x_gates $gate
+            poly_column $gate $l_cap $line_low $lo
+        }
+        incr bit
+    }
+
+    # X contact right of the strip, one poly-to-Activ space clear of it and
+    # one Metal1 space clear of the last VSS strap
+    set right [dict get $centres right]
+    set last_source [lindex $sources end]
+    set x_pad [snap [expr {max($right + $rule(poly_diff) + 0.15, $right + $rule(pcont_diff) + $rule(cont) / 2.0, \
+        $last_source + 0.08 + $rule(metal1_space) + 0.13)}]]
+    set y_pad [expr {($lo + $hi) / 2.0}]
+    rect poly [expr {[lindex $x_gates 0] - $l_cap / 2.0}] $line_low [expr {$x_pad + 0.15}] $line_high
+    rect poly [expr {$x_pad - 0.15}] $line_low [expr {$x_pad + 0.15}] $y_pad
+    pcont $x_pad $y_pad
+
+    # C bars, D lines and pull-up PMOS of each bit
+    # The C bar runs just over the contacts, and the D contact pad rests on
+    # the D line, one poly space over the X end caps.
+    variable psd_clear
+    set y_c [expr {$hi + 0.12}]
+    set d_low [expr {$hi + $rule(poly_end) + $mos_rule(poly_space)}]
+    set y_d [expr {$d_low + 0.15}]
+    lassign [list [expr {$mos_row(p_top_max) - $w_up}] $mos_row(p_top_max)] p_lo p_hi
+    set up_span [expr {$rule(diff_cont) + $rule(cont) + 2 * $rule(cont_gate) + $l_switch + $rule(cont) / 2.0}]
+    set result {}
+    set bit 0
+    foreach weight $weights {
+        set first [dict get $centres c${bit}_0]
+        set last [dict get $centres c${bit}_$weight]
+        for {set k 0} {$k <= $weight} {incr k} {
+            set contact [dict get $centres c${bit}_$k]
+            wire m1 0.16 $contact [expr {$hi - 0.1}] $contact $y_c
+        }
+        wire m1 0.16 $first $y_c $last $y_c
+
+        set a [dict get $centres a$bit]
+        set b [dict get $centres b$bit]
+        foreach gate [list $a $b] {
+            poly_column $gate $l_switch $hi $d_low
+        }
+        rect poly [expr {$a - $l_switch / 2.0}] $d_low [expr {$b + $l_switch / 2.0}] [expr {$d_low + $line}]
+
+        # Pull-up from VDD to C, its C contact over the middle of the bar
+        # unless the pSD keep-out of the left edge pushes it right
+        set x_up [snap [expr {max(($first + $last) / 2.0 - $up_span, $psd_clear)}]]
+        set up [strip p $x_up $p_lo $p_hi [list {c vdd} [list g d $l_switch] {c c}]]
+        set x_vdd [dict get $up vdd]
+        set x_gate [dict get $up d]
+        set x_drop [dict get $up c]
+        if {$x_drop > $last + 1e-9} {
+            error "vultar::capstack: the pull-up of bit $bit drops past its C bar"
+        }
+        wire m1 0.16 $x_vdd [expr {$p_hi - 0.1}] $x_vdd $T(vdd_y)
+        wire m1 0.16 $x_drop [expr {$p_lo + 0.1}] $x_drop $y_c
+        poly_column $x_gate $l_switch [expr {$d_low + $line}] $p_lo
+
+        # D contact left of the gate, one Metal1 space clear of the C drop
+        set x_d [snap [expr {$x_drop - 0.08 - $rule(metal1_space) - 0.13}]]
+        rect poly $x_d [expr {$y_d - 0.15}] $x_gate [expr {$y_d + 0.15}]
+        pcont $x_d $y_d
+        dict set result $bit [dict create pad $x_d drop $x_drop \
+            pmos [list $x_up $p_lo [dict get $up right] $p_hi]]
+        incr bit
+    }
+
+    return [dict create sources $sources bits $result y_d $y_d y_c $y_c right $right \
+        x_pad [list $x_pad $y_pad] reach [expr {$x_pad + 0.15 + $rule(poly_diff)}]]
 }
 
 # FRAME

@@ -195,20 +195,19 @@ test clock-fall {vultar_pfd_1's clock fall energy in the Liberty agrees with a s
     list [expr {abs($liberty / $measured - 1.0) <= 0.15}] [expr {abs(2.0 * $liberty / $measured - 1.0) <= 0.15}]
 } -result {1 0}
 
-# The code inputs of vultar_dcodly_1 gate 1, 2 and 4 equal switches, so
-# their capacitances stand as 1 : 2 : 4 less the wiring each one shares.
-test code-capacitance {the code inputs' capacitances stand as 1 : 2 : 4 within 15%} -body {
+# Each code input of vultar_dcodly_1 gates two NMOS switches of 0.58 x 0.13 um
+# and one PMOS pull-up of 0.42 x 0.13 um, so its capacitance, taken as charge
+# over swing, is near Cox x W x L of those gates. D0 is taken, because the
+# larger bits add more overlap to their larger C nodes (D2 is 1.21 times D0).
+test code-capacitance {D0's capacitance lies within 15% of Cox x W x L of the gates it drives, and not at twice} -body {
+    source [file join $root doc cells decap.tcl]
+    set oxide [decap::oxide [spice::kit] tt]
+    set hand [expr {[dict get $oxide sg13_lv_nmos cox] * 2 * 0.58 * 0.13 + [dict get $oxide sg13_lv_pmos cox] * 0.42 * 0.13}]
     set text [read_text $typ_lib]
-    set start [string first "cell (vultar_dcodly_1)" $text]
-    set values {}
-    foreach pin {D0 D1 D2} {
-        set at [string first "pin ($pin)" $text $start]
-        regexp {capacitance : ([0-9.e-]+);} [string range $text $at end] all value
-        lappend values $value
-    }
-    lassign $values d0 d1 d2
-    list [expr {abs($d1 / $d0 / 2.0 - 1.0) <= 0.15}] [expr {abs($d2 / $d0 / 4.0 - 1.0) <= 0.15}] \
-        [expr {abs($d2 / $d1 / 2.0 - 1.0) <= 0.15}]
-} -result {1 1 1}
+    set at [string first "pin (D0)" $text [string first "cell (vultar_dcodly_1)" $text]]
+    regexp {capacitance : ([0-9.e-]+);} [string range $text $at end] all value
+    set ratio [expr {$value * 1e3 / $hand}]
+    list [expr {abs($ratio - 1.0) <= 0.15}] [expr {abs($ratio / 2.0 - 1.0) <= 0.15}]
+} -result {1 0}
 
 cleanupTests

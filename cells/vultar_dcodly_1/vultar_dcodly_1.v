@@ -12,7 +12,7 @@ module vultar_dcodly_1 (Y, A, D0, D1, D2);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.228727, 0.180227);
+        (A => Y) = (0.331747, 0.387767);
     endspecify
 endmodule
 `endcelldefine

@@ -3,25 +3,32 @@ vultar_dcodly_1
 
 Delay stage of the digitally controlled oscillator, ``Y = !A``, whose delay
 is set by the code D2 D1 D0. A DCO is a ring of these cells with one code on
-all stages. The cell is two sg13g2 rows tall and 18 sites wide.
+all stages. The cell is two sg13g2 rows tall and 26 sites wide.
 
 Circuit
 -------
 
-A CMOS inverter drives Y. Seven identical units hang on Y, each an NMOS
-switch in series with an NMOS capacitor whose source, drain and bulk are on
-VSS. D0 switches one unit, D1 two and D2 four, so the switched load grows by
-one unit at every step of the code.
+An input inverter drives the internal node X, and two inverters buffer X
+to Y. The switched load hangs on X. It is seven identical NMOS capacitors
+whose gates are X, one for D0, two for D1 and four for D2. The channels of
+one bit's capacitors are joined in one node (C0, C1 or C2). Two NMOS
+switches gated by the bit tie that node to VSS, and a PMOS gated by the bit
+holds it at VDD while the bit is low.
 
-An NMOS switch passes a high level only up to VDD less its threshold. On a
-rising Y the switched capacitors charge while Y is still low, so they slow
-the rise by the full unit. On a falling Y they hold some 0.7 V and the
-switch conducts only once Y is below that, after its 50% point. In a
-scratch run of the extracted netlist on 2026-12-19 (typical corner, driving
-stage at the code 000), the fall delay of Y moved by only 0.2 ps per step,
-against 6.5 to 9 ps for the rise. In a ring every stage carries the same code, so each input edge
-is slowed too, and the fall gains some 3 ps per step (table below). The
-tuning of the ring's period comes mostly from the rise of each stage.
+With the bit high, the node is held at VSS, and the capacitors' channels
+form once X is above the NMOS threshold. They draw the same charge from X on
+every edge, however long X was high or low before it. With the bit low, the
+node is at VDD, no channel forms at any level of X, and the units load X
+with their overlap and depletion capacitance alone. No node of the load
+floats in either state.
+
+The load acts mostly on the upper part of the swing, so an edge of X is
+slow near VDD and fast below. A cell timed from a ramp of the same 20% to
+80% slew would be timed 15% to 20% fast behind such an edge, which is why X
+stays inside the cell and Y is driven by a plain inverter. In a scratch run
+on 2026-12-20 of an earlier draw with the load on Y (typical corner,
+extracted netlists), a vultar_dcodly_1 driven by another fell in 257 ps,
+against 215 ps behind a ramp of the same slew.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -34,10 +41,10 @@ tuning of the ring's period comes mostly from the rise of each stage.
      - Metal1, right, just below the middle rail
    * - D0, D1, D2
      - input
-     - Metal1, one bar each above the lower VSS rail
+     - Metal1, one bar each over its own bit, above the NMOS strip
    * - Y
      - output
-     - Metal1, across the lower row
+     - Metal1, right, between the upper rows
    * - VDD
      - supply
      - Metal1 middle rail
@@ -52,32 +59,48 @@ tuning of the ring's period comes mostly from the rise of each stage.
      - Type
      - W (um)
      - Connection
-   * - MP, MN
+   * - MPA, MNA
      - sg13_lv_pmos, sg13_lv_nmos
      - 0.84, 0.42
-     - inverter, A to Y
+     - input inverter, A to X
+   * - MP1, MN1, MP2, MN2
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.84, 0.42
+     - output buffer, X to X2 and X2 to Y
    * - MS0, MS1, MS2
      - sg13_lv_nmos
-     - 1, 2 and 4 x 0.42
-     - switches, Y to C0, C1, C2, gates D0, D1, D2
+     - 2 x 0.58 each
+     - switches, C0, C1, C2 to VSS, gates D0, D1, D2
+   * - MU0, MU1, MU2
+     - sg13_lv_pmos
+     - 0.42
+     - pull-ups, VDD to C0, C1, C2, gates D0, D1, D2
    * - MC0, MC1, MC2
-     - sg13_lv_nmos, L = 0.6 um
-     - 1, 2 and 4 x 0.6
-     - capacitors, gates C0, C1, C2
+     - sg13_lv_nmos, L = 0.59 um
+     - 1, 2 and 4 x 0.58
+     - capacitors, gate X, source and drain C0, C1, C2
    * - MD
-     - sg13_lv_pmos, L = 0.36 um
-     - 1.12
+     - sg13_lv_pmos, L = 1.115 um
+     - 6 x 1.12
      - decap, gate on VSS, source, drain and bulk on VDD
 
 Layout
 ------
 
-The cell is 8.64 um by 7.56 um on the site ``vultar_dh``. The seven units
-stand side by side at a pitch of 1.02 um, each with its switch in the lower
-NMOS row and its capacitor in the upper NMOS row, joined by the capacitor's
-gate poly under the middle rail. The inverter stands to the right of the
-units, and the decap PMOS fills the free part of the upper half, right of
-the last capacitor unit. The layout comes from ``layout/mos.tcl``.
+The cell is 12.48 um by 7.56 um on the site ``vultar_dh``. One NMOS strip
+across the lower NMOS row holds the three bits in turn (VSS, D, C, X, C,
+..., X, C, D, VSS), and neighbouring bits share their VSS contact. The X
+gates run down to a poly line under the strip, and the D gates of each bit
+up to a poly line over it. The C contacts of a bit meet in a Metal1 bar just
+over the strip, which the bit's pull-up PMOS in the lower PMOS row reaches
+from above. The input inverter stands right of the strip. X leaves the poly
+line at a contact beside the input inverter's output and rises in poly
+under the middle rail, through a cut in the ntap strip, to the gate of the
+first buffer inverter in the upper half. The second buffer inverter stands
+beside it and drives Y. The gates of the PMOS nearest the right edge keep
+0.77 um from it for the pSD of sg13g2_slgcp_1. The rest of the upper PMOS
+row holds the decap, six PMOS gates on VSS. The layout comes from
+``vultar::capstack`` in ``layout/mos.tcl``.
 
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
 sg13g2_nand2_1, sg13g2_fill_2, sg13g2_slgcp_1, sg13g2_dlhq_1 and
@@ -107,6 +130,47 @@ max_capacitance is 300 fF, the limit of every MOS-only cell.
 The settled output levels come from DC runs of each input state.
 
 .. include:: vultar_dcodly_1_char.rst
+
+Timing against the Liberty
+--------------------------
+
+``benches/dcodly_history.tcl`` runs the cell at the code 111 on the
+Liberty's own stimulus and compares cell_fall and fall_transition with the
+tables, from a settled stage (the DC point with A low) at 1, 6.7, 44.8 and
+300 fF, and with Y high for 1 ns before the fall at 1 and 6.7 fF, each at
+input transitions of 10 and 177 ps. A point's figure is its miss over the
+larger of 5% and 2 ps, and the rows ``dcodly_history_settled`` and
+``dcodly_history_running`` hold the worst to 1.
+
+``benches/dcodly_path.sp`` runs a path of sg13g2_buf_2, two
+vultar_tdcdly_1, two vultar_dcodly_1 at 111, vultar_binv_1 and sg13g2_inv_1
+into 100 fF, from a 50 ps ramp, and ``benches/dcodly_path.tcl`` times the
+same path in OpenSTA with the Liberty of both libraries. Its figure is the
+least, over the vultar stages and three input edges, of the OpenSTA delay
+over the ngspice delay less 5% or 2 ps, and the row ``dcodly_path_sta``
+holds it at 1 or more.
+
+.. list-table:: Timing against the Liberty (``signoff sim`` of both benches on 2026-12-20, cell as drawn here)
+   :header-rows: 1
+
+   * - Corner
+     - Settled, worst miss over the bound
+     - Running, worst miss over the bound
+     - 10 ps into 1 fF, cell_fall, ngspice and table (ps)
+     - Second vultar_dcodly_1 falling, ngspice and OpenSTA (ps)
+     - Path, least OpenSTA over bound
+   * - typ_1p20V_25C
+     - 0.018
+     - 0.015
+     - 242.1, 242.2
+     - 258.3, 258.1
+     - 1.033 (vultar_binv_1)
+   * - slow_1p08V_125C
+     - 0.017
+     - 0.010
+     - 392.0, 392.1
+     - 419.8, 419.4
+     - 1.033 (vultar_binv_1)
 
 Code steps
 ----------
@@ -143,10 +207,7 @@ Quiescent current
 
 ``benches/quiescent_dcodly.sp`` reads the supply current 1 ns before the end
 of each held state, at every corner, and the row ``dcodly_iq`` holds the
-largest to 1 uA at the fast corner. The reading comes from a transient and
-is not the settled current, because a switched capacitor still charges
-through its switch after 19 ns. In a scratch run of the schematic on
-2026-12-19 (fast corner), A low with the code 100 read 0.030 uA in the
-transient against 0.0008 uA at the DC operating point.
+largest to 1 uA at the fast corner. Every node of the cell is driven in
+every state, so the reading is the leakage of its devices.
 
 .. include:: vultar_dcodly_1_quiescent.rst

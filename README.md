@@ -24,7 +24,7 @@ The cells drawn so far:
 |---|---|---|---|
 | `vultar_binv_1` | full-swing BiCMOS inverter (Q1 emitter follower pull-up, Q2 common-emitter pull-down, each with an emitter resistor that bounds its current at any load and with base charge removal, and MOS shunts that finish the swing to both rails) | 24.96 | `doc/cells/vultar_binv_1.rst` |
 | `vultar_tdcdly_1` | TDC delay element, two inverters with matched rise and fall | 2.40 | `doc/cells/vultar_tdcdly_1.rst` |
-| `vultar_dcodly_1` | DCO delay stage, an inverter with a load of 1, 2 and 4 MOS capacitor units switched by D0, D1, D2 | 8.64 | `doc/cells/vultar_dcodly_1.rst` |
+| `vultar_dcodly_1` | DCO delay stage, an inverter whose output node carries 1, 2 and 4 MOS capacitor units switched in by D0, D1, D2, buffered to Y by two inverters | 12.48 | `doc/cells/vultar_dcodly_1.rst` |
 | `vultar_pfd_1` | three-state phase-frequency detector with a delayed reset | 16.32 | `doc/cells/vultar_pfd_1.rst` |
 
 vultar_binv_1 is drawn by the generator `vultar::binv` (`layout/binv.tcl`),
