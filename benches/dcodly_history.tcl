@@ -314,26 +314,6 @@ proc history::point_figures {tables history transition load edge vdd} {
     return [list $figures $ratios]
 }
 
-# INPUTS
-
-proc history::environment {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $::env($name)]} {
-            fail "$name names $::env($name), which is missing"
-        }
-    }
-    set vdd $::env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is '$vdd', not a voltage"
-    }
-    return $vdd
-}
-
 # MAIN
 
 # Worst ratio of each history over its points, each point given as
@@ -380,7 +360,7 @@ proc history::main {arguments} {
             fail "'$value' is not a transition in ns or a load in pF"
         }
     }
-    set vdd [environment]
+    set vdd [spice::signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER}]
     set corner $::env(SIGNOFF_CORNER)
     set folder $::env(SIGNOFF_DIR)
     if {$path eq ""} {

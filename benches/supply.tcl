@@ -307,24 +307,6 @@ proc supply::charge {records output} {
 
 # INPUTS
 
-proc supply::environment {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)] || $::env($name) eq ""} {
-            fail "$name is not set"
-        }
-    }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![file readable $::env($name)]} {
-            fail "$name names $::env($name), which is missing"
-        }
-    }
-    set vdd $::env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is '$vdd', not a voltage"
-    }
-    return $vdd
-}
-
 # Arcs of the cell as {input output transitions max_capacitance timing_type
 # rises}, where rises tells whether the arc has a cell_rise table
 proc supply::arcs {path cell} {
@@ -376,7 +358,7 @@ proc supply::main {arguments} {
     }
     set cell [lindex $arguments 0]
 
-    set vdd [environment]
+    set vdd [spice::signoff_environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}]
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)

@@ -105,6 +105,26 @@ proc spice::run {folder} {
     return [dict get [run_all [list $folder] 1] $folder]
 }
 
+# Checks the variables that sign-off sets for a command bench and returns
+# the corner's VDD
+proc spice::signoff_environment {names} {
+    foreach name $names {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {$name in $names && ![file readable $::env($name)]} {
+            error "$name names $::env($name), which is missing"
+        }
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "SIGNOFF_VDD is '$vdd', not a voltage"
+    }
+    return $vdd
+}
+
 # RESULTS
 # A deck prints one line per result: "TAG key=value key=value ...".
 # Returns a list of dicts, one per line that starts with the tag. Every

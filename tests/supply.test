@@ -318,6 +318,36 @@ test input-8 {a garbled supply voltage fails} -body {
     bench_failure bad_vdd [two_transitions] [stub_header bad_vdd {}] $stub 1.2V
 } -result {1 0 {supply: SIGNOFF_VDD is '1.2V', not a voltage}}
 
+# Runs spice::signoff_environment with the given variables set, and nothing else
+proc environment_result {names settings} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $settings
+    set code [catch {spice::signoff_environment $names} result]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env $saved
+    return [list $code $result]
+}
+
+test environment-1 {an unset or empty variable fails, and SIGNOFF_CORNER is asked only where named} -body {
+    set good [list SIGNOFF_HEADER $stub SIGNOFF_NETLIST $stub SIGNOFF_DIR /tmp SIGNOFF_VDD 1.08]
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+    list [environment_result $names $good] [environment_result [linsert $names end SIGNOFF_CORNER] $good] \
+        [environment_result $names [dict replace $good SIGNOFF_DIR ""]]
+} -result {{0 1.08} {1 {SIGNOFF_CORNER is not set}} {1 {SIGNOFF_DIR is not set}}}
+
+test environment-2 {a missing netlist, a zero and a garbled VDD fail} -body {
+    set good [list SIGNOFF_HEADER $stub SIGNOFF_NETLIST $stub SIGNOFF_DIR /tmp SIGNOFF_VDD 1.2]
+    set names {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD}
+    list [environment_result $names [dict replace $good SIGNOFF_NETLIST /nonexistent/cells.spice]] \
+        [environment_result $names [dict replace $good SIGNOFF_VDD 0]] \
+        [environment_result $names [dict replace $good SIGNOFF_VDD 1.2V]]
+} -result {{1 {SIGNOFF_NETLIST names /nonexistent/cells.spice, which is missing}} {1 {SIGNOFF_VDD is '0', not a voltage}} {1 {SIGNOFF_VDD is '1.2V', not a voltage}}}
+
 # CELLS WITH MORE INPUTS OR A SLOWER OUTPUT
 test ties-1 {inputs the bench does not drive are tied all low, then all high} -body {
     list [supply::tie_states {}] [supply::tie_states {D0 D1}]
