@@ -104,11 +104,11 @@ row holds the decap, six PMOS gates on VSS. The layout comes from
 
 The kit's DRC, LVS against the schematic, abutment with sg13g2_inv_1,
 sg13g2_nand2_1, sg13g2_fill_2, sg13g2_slgcp_1, sg13g2_dlhq_1 and
-sg13g2_o21ai_1, the LEF check and the logic check at the three corners pass
-in ``signoff run signoff/vultar.toml`` of 2026-12-20 (SIGNOFF OPEN, for
-rows of cells not drawn yet), and ``tests/stack.test`` passes the cell
-stacked on itself in every flip. That run reports 65.32 um2 of area and 9.91 fF of extracted
-wiring.
+sg13g2_o21ai_1, the LEF check and the logic check at the typical and slow
+corners pass in ``signoff run signoff/vultar.toml`` of 2026-12-20 on commit
+3db1390 (SIGNOFF OPEN, for rows of cells not drawn yet), and
+``tests/stack.test`` passes the cell stacked on itself in every flip. That
+run reports 94.35 um2 of area and 10.71 fF of extracted wiring.
 
 Characterisation
 ----------------
