@@ -382,6 +382,27 @@ test mos-frame-psd-clear {a PMOS diffusion psd_clear from a side edge, or just u
     list [lindex [frame_gap 0.65] 0] [lindex [frame_gap 0.555] 0]
 } -result {0 0}
 
+# Exit code and layout: line of vultar::capstack with the given parameters
+proc capstack_run {parameters} {
+    global root scratch magic
+    set script [file join $scratch capstack.tcl]
+    set handle [open $script w]
+    puts $handle "source [list [file join $root layout mos.tcl]]"
+    puts $handle "vultar::mos_start test_capstack"
+    puts $handle "vultar::capstack $parameters"
+    close $handle
+    lassign [run_tool {*}$magic [file join $root layout run.tcl] $script] code output
+    return [list $code [message_line $output layout:]]
+}
+
+test capstack-widest {a strip of 0.58 um is drawn, and one just wider stops the generator} -body {
+    list [lindex [capstack_run {weights {1 2} w 0.58}] 0] [capstack_run {weights {1 2} w 0.585}]
+} -match glob -result {0 {1 {*vultar::capstack: w = 0.585 um does not fit its row (at most 0.580 um)*}}}
+
+test capstack-weights {a weight of no units, a word and no weights stop the generator} -body {
+    list [capstack_run {weights {1 0}}] [capstack_run {weights {1 two}}] [capstack_run {weights {}}]
+} -match glob -result {{1 {*weight 0 is not a whole number of units*}} {1 {*weight two is not a whole number of units*}} {1 {*weights is empty*}}}
+
 test magic-truncated-npn {a truncated npn13G2 GDS stops make views and leaves no GDS or LEF} -setup {
     need_views
     set folder [project_copy truncated]

@@ -120,7 +120,7 @@ and requires a check or one of our tests to fail.
 |---|---|
 | `tech/` | template constants, the MOS row table and the grid helpers (`template.tcl`), the site LEF and the tool check (`tools.sh`) |
 | `packages.txt` | the Debian packages and machine tools the project uses, read by the Makefile and `.ci/run` |
-| `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, capacitor unit and frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
+| `layout/` | Magic procedures for rails, taps, wells, MOS strips, the npn13G2 and the rppd, the BiCMOS inverter generator (`binv.tcl`, its parameters, checks and schematic writer in `binv_params.tcl`), the MOS-only inverter, the switched capacitor stack of vultar_dcodly_1 and the frame (`mos.tcl`), the PFD's sides (`pfd.tcl`), the PCell scripts (`npn13g2.py`, `rppd.py`) and the Magic log check |
 | `cells/CELL/` | layout script, hand-written schematic, Verilog model |
 | `lef/` | the LEF writer, with each signal pin's antenna areas as Magic measures them, the LEF checks, the pin-access check and the committed `vultar.lef` |
 | `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
