@@ -106,9 +106,9 @@ test tools-8 {the list names gnuplot and every command the tests start} -body {
         }
     }
     close $handle
-    lmap command {tclsh make patch taskset git gnuplot magic klayout ngspice netgen openroad sta signoff} {
+    lmap command {tclsh make patch taskset git gnuplot magic klayout ngspice iverilog vvp netgen openroad sta signoff} {
         expr {$command in $commands}
     }
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 cleanupTests
