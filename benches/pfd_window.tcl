@@ -463,6 +463,14 @@ proc window::gap_ratio {cell_gaps model_gaps} {
     return [tcl::mathfunc::min {*}$ratios]
 }
 
+# Greatest of the cell's least gaps over the sequences, the window of the datasheet
+proc window::widest {gaps} {
+    if {![dict size $gaps]} {
+        fail "no sequence to take the window of"
+    }
+    return [tcl::mathfunc::max {*}[dict values $gaps]]
+}
+
 # The model's least gap in each sequence. A sequence whose edge the model
 # takes at the bracket's lower end already is not searched, and the least
 # gap it took stands, an upper bound on the true one.
@@ -610,7 +618,7 @@ proc window::main {arguments} {
         # FIGURES
         set lost [lost_edges $cell_results $model_results]
         set ratio [gap_ratio $cell_gaps $model_gaps]
-        set widest [tcl::mathfunc::max {*}[dict values $cell_gaps]]
+        set widest [widest $cell_gaps]
         set handle [open $table w]
         puts $handle "sequence,gap_ns,cell,model"
         foreach key [lsort -index 0 [lsort -index 1 -real [dict keys $model_results]]] {

@@ -17,6 +17,7 @@ set corner typ_1p20V_25C
 set vdd [corners::get $corner vdd]
 set netlist [file join $root build extracted vultar_pfd_1.spice]
 set hand_model [file join $root tests cases pfd_window_model.v]
+set plain_model [file join $root tests cases pfd_window_plain.v]
 
 # HELPERS
 
@@ -221,6 +222,11 @@ test window-ratio-1 {the ratio is the least over the sequences, in either order}
     list {*}$ratios [catch {window::gap_ratio {} {}} message] $message
 } -result {0.8000 0.8000 0.5000 0.5000 1 {no sequence to take the ratio of}}
 
+test window-widest-1 {the window is the greater least gap, in either order} -body {
+    list [window::widest {pair 1.602 fb 1.538}] [window::widest {pair 1.538 fb 1.602}] \
+        [window::widest {fb 1.538 pair 1.602}] [catch {window::widest {}} message] $message
+} -result {1.602 1.602 1.602 1 {no sequence to take the window of}}
+
 # LIBERTY
 # The case carries min_period on UP and on another cell's pin, which must be passed over
 test window-liberty-1 {min_period of REF alone, of FB alone, or the greater of both in either order} -body {
@@ -355,9 +361,9 @@ test window-model-2 {a model that takes the edge at the bracket's lower end has 
 # and from 1.5 ns in the fb sequence. Five trials of each sequence lose the
 # edge: 0.4, 0.6, 1.425, 1.554 and 1.586 ns, and 0.3, 0.4, 0.8, 1.425 and 1.49 ns.
 
-test window-stub-1 {the shipped model without a Liberty window takes every edge the cell loses} -body {
+test window-stub-1 {a model that clears at once, without a Liberty window, takes every edge the cell loses} -body {
     set environment [stub_environment stub_1 {ngspice pfd_window_ngspice.tcl}]
-    lassign [script_run [list -liberty [file join $scratch none.lib]] $environment] code output errors
+    lassign [script_run [list -liberty [file join $scratch none.lib] -model $plain_model] $environment] code output errors
     list $code $errors $output [llength [glob -directory [file join $scratch stub_1 model] *]]
 } -result {0 {} {pair_gap_ns = 1.602
 fb_gap_ns = 1.5
@@ -381,6 +387,7 @@ test window-stub-2 {a model that holds its clear for the Liberty's min_period lo
         [lmap gap $gaps {expr {$gap >= 1.7 && $gap - 1.7 <= 0.02}}] [expr {abs([dict get $figures gap_ratio] - $ratio) < 1e-5}]
 } -result {0 {} 1.7 0 {1 1} 1}
 
+# The cell's run folders stay, with the logs that the messages quote
 test window-stub-3 {a garbled or missing ngspice figure stops the bench with one line and leaves no output file} -body {
     set messages {}
     foreach mode {garbled missing} {
@@ -405,7 +412,7 @@ test window-stub-4 {an unknown level or no line from vvp stops the bench with on
     foreach mode {garbled silent} {
         set environment [stub_environment stub_4_$mode {ngspice pfd_window_ngspice.tcl vvp pfd_window_vvp.tcl} \
             [list PFD_WINDOW_VVP $mode]]
-        lassign [script_run [list -liberty [file join $scratch none.lib]] $environment] code output errors
+        lassign [script_run [list -liberty [file join $scratch none.lib] -model $plain_model] $environment] code output errors
         lappend messages $code $output $errors [lsearch -all -inline -not -glob [folder_files stub_4_$mode] *ps]
     }
     join $messages \n
@@ -423,7 +430,7 @@ pfd_window: the model's pair_600ps: vvp printed 0 window lines, not one
 test window-stub-5 {a Liberty window on a model without RESET_WINDOW stops the bench at iverilog and leaves no output file} -body {
     set environment [stub_environment stub_5 {ngspice pfd_window_ngspice.tcl}]
     set liberty [case_liberty stub_5 {min_period : 1.65;} ""]
-    lassign [script_run [list -liberty $liberty] $environment] code output errors
+    lassign [script_run [list -liberty $liberty -model $plain_model] $environment] code output errors
     list $code $output [string match "pfd_window: iverilog failed on the model's pair_600ps: *RESET_WINDOW* not found*" $errors] \
         [lsearch -all -inline -not -glob [folder_files stub_5] *ps]
 } -result {1 {} 1 {}}
