@@ -20,7 +20,7 @@ RESULTS  := $(CELLS:%=build/char/%.result)
 LIBS     := $(CORNERS:%=build/lib/vultar_%.lib)
 SUPPLY   := $(CORNERS:%=build/reports/supply_%.csv)
 VERILOG  := $(CELLS:%=build/verilog/%.v)
-CHAR     := char/char.tcl char/spice.tcl char/corners.tcl char/cells.tcl signoff/vultar.limits.toml
+CHAR     := char/char.tcl char/clocked.tcl char/spice.tcl char/corners.tcl char/cells.tcl signoff/vultar.limits.toml
 
 # Every goal but clean first installs what packages.txt lists, or stops with
 # one line naming the missing tool
@@ -92,7 +92,7 @@ build/reports/supply_%.csv: $(RESULTS) char/liberty.tcl
 build/reports/levels.csv: $(RESULTS) char/liberty.tcl
 	$(TCLSH) char/liberty.tcl levels $@ $(RESULTS)
 
-build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl
+build/verilog/%.v: build/lib/vultar_typ_1p20V_25C.lib char/liberty.tcl char/liberty_read.tcl char/cells.tcl
 	$(TCLSH) char/liberty.tcl verilog $* $< $@
 
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

@@ -9,7 +9,8 @@ namespace eval cells {
     # it and its output. `start` gives the nets of every register empty, as
     # 0, vdd or a function of the inputs, for the start of each run: a master
     # is set while its clock is low and empty while it is high, as after a
-    # clear.
+    # clear. `held` names the internal pin that, once true, holds for the
+    # clocks' min_period in the Verilog model, as the cell's reset does.
     variable library {
         vultar_binv_1 {
             inputs A outputs Y functions {Y !A}
@@ -34,6 +35,7 @@ namespace eval cells {
                 IQD {clock FB next 1 clear RST output DN}
             }
             internal {RST {IQU & IQD}}
+            held RST
             start {SU 0 SD 0 SBU vdd SBD vdd MU !REF MD !FB MBU REF MBD FB}
             hold_per_pf 10.0
             summary {Three-state phase-frequency detector. A rising REF sets UP, a rising FB sets DN, and both set clear both.}

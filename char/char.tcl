@@ -942,6 +942,12 @@ proc char::characterise {folder_root cell liberty_corners} {
         set transitions [linsert $transitions [expr {$index + 1}] $extra]
     }
 
+    # RESET WINDOW
+    set windows {}
+    if {[dict size $registers]} {
+        set windows [window_search $folder_root $liberty_setups $max_capacitance]
+    }
+
     # TABLES
     set result [dict create cell $name inputs $inputs outputs $outputs functions $functions registers $registers \
         internal [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}] \
@@ -971,6 +977,10 @@ proc char::characterise {folder_root cell liberty_corners} {
         }
         dict set corner_result capacitance $capacitance
         dict set corner_result pin_power $pin_power
+        if {[dict size $windows]} {
+            dict set corner_result window [dict get $windows $corner]
+            dict set corner_result min_period [min_periods [dict get $windows $corner]]
+        }
         dict set result corners $corner $corner_result
     }
     return $result

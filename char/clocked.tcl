@@ -5,6 +5,14 @@ namespace eval char {
     variable clocked_settle 1.0         ;# ns after each preparatory edge
     variable leakage_settle 1.5         ;# ns of a leakage run before its reading
     variable leakage_drift 0.02         ;# share the reading may move over its last third
+    variable window_transitions {0.01 0.1768}   ;# ns, 20% to 80%, of the clocks in the window search
+    variable window_bracket {0.8 4.0}   ;# ns, shortest and longest period tried
+    variable window_resolution 0.025    ;# ns
+    variable window_settle 2.0          ;# ns from the last clock edge to the reading
+
+    # The Liberty's min_period is the least period found and this share more,
+    # because a real clock driver moves the window by some 20 ps
+    variable window_margin 0.05
 }
 
 # Arcs of the registers in the form of char::arcs, {output clock sense sides
@@ -494,4 +502,165 @@ proc char::still_figures {log setup pin window leakage} {
     set fall [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}]
     return [list [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}] \
         least [tcl::mathfunc::min {*}$charges] greatest [tcl::mathfunc::max {*}$charges]] $energies]
+}
+
+# RESET WINDOW
+# Once the clock that completes a pair has risen, the clear holds both
+# registers until the outputs have fallen and the delayed reset has let go,
+# and a clock edge inside that time is lost. In each run every clock rises
+# together from empty registers, all fall half a period later, and the clock
+# under test rises again one period after the first edge, with every output
+# at max_capacitance. Its register must be set at the end. The least such
+# period is found by halving a bracket, all searches in step.
+
+proc char::window_deck {setup clock transition period load} {
+    variable slew_low
+    variable slew_high
+    variable window_settle
+    variable window_bracket
+    dict with setup {}
+    set ramp [expr {$transition / ($slew_high - $slew_low)}]
+    if {$period < 2.0 * $ramp} {
+        fail "a period of [number $period] ns is shorter than two clock ramps of [number $ramp] ns"
+    }
+    set output ""
+    dict for {register item} $registers {
+        if {[dict get $item clock] eq $clock} {
+            set output [dict get $item output]
+        }
+    }
+    if {$output eq ""} {
+        fail "no register of $cell is clocked by $clock"
+    }
+    # A lost edge is read once the pair's own reset is over, which takes up
+    # to the bracket's longest period
+    set t0 0.1
+    set stop [expr {$t0 + max($period + $ramp + $window_settle, [lindex $window_bracket 1])}]
+    set text [deck_head $setup "$cell $clock again [number $period] ns after a pair at $corner, transition $transition ns"]
+    foreach pin $inputs {
+        set changes [list $t0 1 [expr {$t0 + $period / 2.0}] 0]
+        if {$pin eq $clock} {
+            lappend changes [expr {$t0 + $period}] 1
+        }
+        append text "VIN_$pin $pin 0 [waveform $vdd $changes $ramp]\n"
+    }
+    append text [start_lines $start [concat {*}[lmap pin $inputs {list $pin 0}]] $vdd]
+    foreach pin $outputs {
+        append text "C_$pin $pin 0 [number $load]p\n"
+    }
+    set node [string tolower $output]
+    append text ".option abstol=1.2e-9\n.control\nset num_threads=1\n"
+    append text "tran 1p [number [expr {$stop + 0.05}]]n 0 5p\n"
+    append text "meas tran level FIND v($node) AT=[number $stop]n\n"
+    append text "echo \"window level=\$&level\"\n.endc\n.end\n"
+    return $text
+}
+
+# Whether the run set the register again, from its output's level at the end
+proc char::window_taken {log setup what} {
+    set vdd [dict get $setup vdd]
+    set record [lindex [spice::records $log window level] 0]
+    if {$record eq ""} {
+        fail "the window run $what printed no level"
+    }
+    set level [dict get $record level]
+    if {$level > 0.8 * $vdd} {
+        return 1
+    }
+    if {$level < 0.2 * $vdd} {
+        return 0
+    }
+    fail "the window run $what ended with its output at $level V, between the rails"
+}
+
+# One halving of a search {lo hi}, where lo loses the edge and hi takes it
+proc char::window_halve {search middle taken} {
+    lassign $search lo hi
+    return [expr {$taken ? [list $lo $middle] : [list $middle $hi]}]
+}
+
+# Searches of every corner, clock and transition as corner -> clock ->
+# transition -> {lo hi}, in ns
+proc char::window_search {folder_root setups load} {
+    variable window_transitions
+    variable window_bracket
+    variable window_resolution
+    variable slew_low
+    variable slew_high
+    set searches {}
+    dict for {corner setup} $setups {
+        dict for {register item} [dict get $setup registers] {
+            foreach transition $window_transitions {
+                set ramp [expr {$transition / ($slew_high - $slew_low)}]
+                set lo [expr {max([lindex $window_bracket 0], 2.0 * $ramp)}]
+                dict set searches $corner [dict get $item clock] $transition [list $lo [lindex $window_bracket 1]]
+            }
+        }
+    }
+
+    # Both ends first, then halvings until every bracket is narrow enough
+    set round 0
+    while 1 {
+        set batches {}
+        set runs {}
+        dict for {corner clocks} $searches {
+            dict for {clock transitions} $clocks {
+                dict for {transition search} $transitions {
+                    lassign $search lo hi
+                    if {$round == 0} {
+                        set periods [list $lo $hi]
+                    } elseif {$hi - $lo > $window_resolution} {
+                        set periods [list [expr {($lo + $hi) / 2.0}]]
+                    } else {
+                        continue
+                    }
+                    foreach period $periods {
+                        set name window_[corners::short $corner]_${clock}_[llength $runs]
+                        lappend batches [list $name [window_deck [dict get $setups $corner] $clock $transition $period $load]]
+                        lappend runs [list $name $corner $clock $transition $period]
+                    }
+                }
+            }
+        }
+        if {![llength $runs]} {
+            break
+        }
+        set logs [run_batches $folder_root $batches]
+        foreach run $runs {
+            lassign $run name corner clock transition period
+            set folder [file join $folder_root $name]
+            set what "of $clock at [number $period] ns, $corner, transition $transition ns"
+            if {[catch {window_taken [dict get $logs $folder] [dict get $setups $corner] $what} taken]} {
+                fail "[regsub {^char: } $taken {}] (see $folder/run.log)"
+            }
+            set search [dict get $searches $corner $clock $transition]
+            if {$round == 0} {
+                if {$period == [lindex $search 0] && $taken} {
+                    fail "the clock edge $what was taken, so the bracket holds no window"
+                }
+                if {$period == [lindex $search 1] && !$taken} {
+                    fail "the clock edge $what was lost, so the window is longer than the bracket"
+                }
+                continue
+            }
+            dict set searches $corner $clock $transition [window_halve $search $period $taken]
+        }
+        incr round
+    }
+    return $searches
+}
+
+# min_period of each clock in ns: the greatest least period over the
+# transitions, with the margin, rounded up to 10 ps
+proc char::min_periods {searches} {
+    variable window_margin
+    set periods {}
+    dict for {clock transitions} $searches {
+        set greatest 0.0
+        dict for {transition search} $transitions {
+            set greatest [expr {max($greatest, [lindex $search 1])}]
+        }
+        dict set periods $clock [expr {ceil($greatest * (1.0 + $window_margin) * 100.0 - 1e-6) / 100.0}]
+    }
+    return $periods
 }

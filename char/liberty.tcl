@@ -196,6 +196,9 @@ proc liberty::cell_text {result corner area} {
         if {$pin in $clocks} {
             append text "      clock : true;\n"
         }
+        if {[dict exists $data min_period $pin]} {
+            append text "      min_period : [number [dict get $data min_period $pin]];\n"
+        }
         append text "      max_transition : [number [lindex $transitions end]];\n"
         append text "      capacitance : [number [dict get $capacitance capacitance]];\n"
         append text "      rise_capacitance : [number [dict get $capacitance rise]];\n"
@@ -425,12 +428,38 @@ proc liberty::verilog_text {cell description liberty_path} {
     }
     append text "\n"
     set registers [expr {[dict exists $description registers] ? [dict get $description registers] : {}}]
+    set held [expr {[dict exists $description held] ? [dict get $description held] : ""}]
     if {[dict size $registers]} {
         foreach register [dict keys $registers] {
             append text "    reg $register = 1'b0;\n"
         }
         dict for {pin function} [dict get $description internal] {
-            append text "    wire $pin = [verilog_expression $function];\n"
+            if {$pin eq $held} {
+                append text "    reg $pin = 1'b0;\n"
+            } else {
+                append text "    wire $pin = [verilog_expression $function];\n"
+            }
+        }
+        if {$held ne ""} {
+            if {![dict exists $description internal $held]} {
+                fail "$cell holds $held, which is no internal pin"
+            }
+            set periods [liberty::min_periods $liberty_path $cell]
+            set window 0.0
+            foreach item [dict values $registers] {
+                set clock [dict get $item clock]
+                if {![dict exists $periods $clock]} {
+                    fail "the clock $clock of $cell has no min_period in $liberty_path"
+                }
+                set window [expr {max($window, [dict get $periods $clock])}]
+            }
+            append text "    parameter real RESET_WINDOW = [number $window];\n"
+            append text "\n    // $held holds for the least clock period of the Liberty, in ns, after\n"
+            append text "    // the edge that sets it, and the cell loses a clock edge inside it\n"
+            append text "    always @(posedge ([verilog_expression [dict get $description internal $held]])) begin\n"
+            append text "        $held = 1'b1;\n"
+            append text "        #(RESET_WINDOW) $held = 1'b0;\n"
+            append text "    end\n"
         }
         dict for {register item} $registers {
             set clear [dict get $item clear]

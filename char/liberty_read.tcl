@@ -245,7 +245,14 @@ proc liberty::read {path cell} {
     return [reader::cell $path $cell]
 }
 
-proc liberty::reader::cell {path cell} {
+# Least clock period of each input pin that states one (min_period), in ns
+proc liberty::min_periods {path cell} {
+    return [reader::min_periods $path $cell]
+}
+
+# The text, the cell's group, the time and load scales and the table
+# templates of one cell of a file
+proc liberty::reader::load {path cell} {
     if {![file exists $path]} {
         fail "$path is missing"
     }
@@ -275,8 +282,11 @@ proc liberty::reader::cell {path cell} {
     if {[llength $groups] > 1} {
         fail "$path has cell $cell [llength $groups] times"
     }
-    set group [lindex $groups 0]
+    return [list $text [lindex $groups 0] $time_scale $load_scale $templates]
+}
 
+proc liberty::reader::cell {path cell} {
+    lassign [load $path $cell] text group time_scale load_scale templates
     set outputs [dict create]
     foreach pin [find [dict get $group body] group pin] {
         set body [dict get $pin body]
@@ -306,6 +316,30 @@ proc liberty::reader::cell {path cell} {
         fail "$path: cell $cell has no output pin"
     }
     return $outputs
+}
+
+proc liberty::reader::min_periods {path cell} {
+    lassign [load $path $cell] text group time_scale
+    set periods [dict create]
+    foreach pin [find [dict get $group body] group pin] {
+        set body [dict get $pin body]
+        if {[attribute $body direction] ne "input"} {
+            continue
+        }
+        set found [find $body simple min_period]
+        if {![llength $found]} {
+            continue
+        }
+        set statement [lindex $found end]
+        foreach name [dict get $pin args] {
+            set value [number $path $text [dict get $statement at] "min_period of $cell/$name" [dict get $statement value]]
+            if {$value <= 0} {
+                fail "$path line [line $text [dict get $statement at]]: min_period of $cell/$name is $value"
+            }
+            dict set periods $name [expr {$value * $time_scale}]
+        }
+    }
+    return $periods
 }
 
 # One timing group's indexes and delay tables, or nothing for a group

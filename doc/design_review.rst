@@ -383,6 +383,12 @@ Findings of the plan review and the first cell
        or VDD.
      - Rows ``dcodly_history_settled``, ``dcodly_history_running``,
        ``dcodly_path_sta``.
+   * - PFD window
+     - A REF edge 0.6 ns after a zero-error pair: vultar_pfd_1 lost it, its
+       Verilog model counted it.
+     - medium
+     - Liberty min_period on REF and FB, and the model holds RST that long.
+     - Rows ``pfd_window_lost``, ``pfd_window_model``.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -428,11 +428,201 @@ test clocked-read-1 {a rising_edge group without cell_fall reads, a combinationa
         [string match {*the timing group from REF to vultar_pfd_1/UP has no cell_fall} $message]
 } -result {rising_edge 0 1 1}
 
-test clocked-verilog-1 {each register is an always block cleared by RST, with a posedge specify path} -body {
+test clocked-verilog-1 {each register is an always block cleared by the held RST, with a posedge specify path} -body {
     set text [liberty::verilog_text vultar_pfd_1 $pfd [case clocked_pfd.lib]]
-    list [regexp {reg IQU = 1'b0;} $text] [regexp {wire RST = IQU & IQD;} $text] \
+    list [regexp {reg IQU = 1'b0;} $text] [regexp {reg RST = 1'b0;} $text] \
         [regexp {always @\(posedge REF or posedge RST\)\s+if \(RST\) IQU <= 1'b0;\s+else IQU <= 1'b1;} $text] \
         [regexp {\(posedge REF => \(UP \+: 1'b1\)\) = \(0.5\);} $text] [regexp {assign DN = IQD;} $text]
 } -result {1 1 1 1 1}
+
+# RESET WINDOW
+set window_scratch [file join $root build tests clocked]
+file delete -force $window_scratch
+file mkdir $window_scratch
+
+set window_setup [dict create cell vultar_pfd_1 corner typ_1p20V_25C kit [spice::kit] netlist /dev/null \
+    ports {REF FB UP DN VDD VSS} inputs {REF FB} outputs {UP DN} vdd 1.2 registers $registers \
+    start [dict get $pfd start]]
+
+proc source_line {text name} {
+    regexp -line "^$name .*$" $text line
+    return $line
+}
+
+test window-deck-1 {both clocks rise together and fall half a period later, and the clock under test rises again one period after} -body {
+    set text [char::window_deck $window_setup REF 0.01 2.0 0.3]
+    list [source_line $text VIN_REF] [source_line $text VIN_FB] [source_line $text C_UP] [source_line $text C_DN] \
+        [regexp {meas tran level FIND v\(up\) AT=4.11667n} $text] [regexp {tran 1p 4.16667n} $text]
+} -result {{VIN_REF REF 0 PWL(0 0 0.1n 0 0.116667n 1.2 1.1n 1.2 1.11667n 0 2.1n 0 2.11667n 1.2)} {VIN_FB FB 0 PWL(0 0 0.1n 0 0.116667n 1.2 1.1n 1.2 1.11667n 0)} {C_UP UP 0 0.3p} {C_DN DN 0 0.3p} 1 1}
+
+test window-deck-2 {the FB run reads DN, and a short period is read after the bracket's longest} -body {
+    set text [char::window_deck $window_setup FB 0.01 0.8 0.3]
+    list [regexp {meas tran level FIND v\(dn\) AT=4.1n} $text] [regexp -line {^VIN_REF REF 0 PWL\(0 0 0.1n 0 0.116667n 1.2 0.5n 1.2 0.516667n 0\)$} $text]
+} -result {1 1}
+
+test window-deck-3 {a period shorter than two clock ramps fails, one just longer does not} -body {
+    list [catch {char::window_deck $window_setup REF 0.1768 0.589 0.3} message] $message \
+        [catch {char::window_deck $window_setup REF 0.1768 0.5895 0.3}]
+} -result {1 {char: a period of 0.589 ns is shorter than two clock ramps of 0.294667 ns} 0}
+
+test window-deck-4 {a clock that sets no register fails} -body {
+    char::window_deck [dict replace $window_setup inputs {REF FB CK}] CK 0.01 2.0 0.3
+} -returnCodes error -result {char: no register of vultar_pfd_1 is clocked by CK}
+
+test window-taken-1 {a level just past 80% of VDD is taken, one just under 20% lost, between fails} -body {
+    list [char::window_taken "window level=0.9601\n" $window_setup run] \
+        [char::window_taken "window level=0.2399\n" $window_setup run] \
+        [catch {char::window_taken "window level=0.9599\n" $window_setup run} message] $message \
+        [catch {char::window_taken "window level=0.2401\n" $window_setup run}]
+} -result {1 0 1 {char: the window run run ended with its output at 0.9599 V, between the rails} 1}
+
+test window-taken-2 {a run without its level fails, and a garbled one too} -body {
+    list [catch {char::window_taken "tran done\n" $window_setup run} message] $message \
+        [catch {char::window_taken "window level=abc\n" $window_setup run} message] $message
+} -result {1 {char: the window run run printed no level} 1 {spice: unreadable figure 'level=abc' in the line 'window level=abc'}}
+
+test window-halve-1 {a taken middle becomes the upper end, a lost one the lower} -body {
+    list [char::window_halve {1.0 2.0} 1.5 1] [char::window_halve {1.0 2.0} 1.5 0]
+} -result {{1.0 1.5} {1.5 2.0}}
+
+# The runs are stood in for by a stub that sets the register once the period
+# reaches the threshold of its clock
+proc stub_search {thresholds body} {
+    set ::stub_thresholds $thresholds
+    rename char::run_batches saved_run_batches
+    proc char::run_batches {folder_root batches} {
+        set logs {}
+        foreach batch $batches {
+            lassign $batch name text
+            regexp {\* vultar_pfd_1 (\w+) again ([0-9.]+) ns} $text all clock period
+            set level [expr {$period >= [dict get $::stub_thresholds $clock] ? 1.2 : 0.0}]
+            dict set logs [file join $folder_root $name] "window level=$level\n"
+        }
+        return $logs
+    }
+    set status [catch {uplevel 1 $body} result]
+    rename char::run_batches {}
+    rename saved_run_batches char::run_batches
+    return -code $status $result
+}
+
+test window-search-1 {each clock's least period is found within the resolution at both transitions} -body {
+    stub_search {REF 1.6 FB 2.3} {
+        set searches [char::window_search $window_scratch [dict create typ_1p20V_25C $window_setup] 0.3]
+    }
+    set found {}
+    dict for {clock transitions} [dict get $searches typ_1p20V_25C] {
+        dict for {transition search} $transitions {
+            lassign $search lo hi
+            lappend found $clock $transition [expr {$lo < [dict get {REF 1.6 FB 2.3} $clock] && $hi >= [dict get {REF 1.6 FB 2.3} $clock] && $hi - $lo <= 0.025}]
+        }
+    }
+    set found
+} -result {REF 0.01 1 REF 0.1768 1 FB 0.01 1 FB 0.1768 1}
+
+test window-search-2 {a clock edge taken at the bracket's shortest period fails} -body {
+    stub_search {REF 0.5 FB 2.0} {
+        char::window_search $window_scratch [dict create typ_1p20V_25C $window_setup] 0.3
+    }
+} -returnCodes error -match glob -result {char: the clock edge of REF at 0.8 ns, typ_1p20V_25C, transition 0.01 ns was taken, so the bracket holds no window*}
+
+test window-search-3 {a clock edge lost at the bracket's longest period fails} -body {
+    stub_search {REF 1.6 FB 4.5} {
+        char::window_search $window_scratch [dict create typ_1p20V_25C $window_setup] 0.3
+    }
+} -returnCodes error -match glob -result {char: the clock edge of FB at 4 ns, typ_1p20V_25C, transition 0.01 ns was lost, so the window is longer than the bracket*}
+
+test min-periods-1 {the greater least period over the transitions, in either order, takes the margin and rounds up to 10 ps} -body {
+    list [char::min_periods {REF {0.01 {1.55 1.6} 0.1768 {1.58 1.62}}}] \
+        [char::min_periods {REF {0.01 {1.58 1.62} 0.1768 {1.55 1.6}}}] \
+        [char::min_periods {FB {0.01 {1.55 1.6}}}] [char::min_periods {FB {0.01 {1.55 1.6001}}}]
+} -result {{REF 1.71} {REF 1.71} {FB 1.68} {FB 1.69}}
+
+test clocked-liberty-6 {a clock pin carries its corner's min_period, and a result without one writes none} -body {
+    set result [clocked_result]
+    set plain [liberty::cell_text $result typ_1p20V_25C 100.0]
+    dict set result corners typ_1p20V_25C min_period {REF 1.71 FB 1.74}
+    set text [liberty::cell_text $result typ_1p20V_25C 100.0]
+    list [regexp {pin \(REF\) \{\s+direction : "input";\s+clock : true;\s+min_period : 1.71;} $text] \
+        [regexp {pin \(FB\) \{\s+direction : "input";\s+clock : true;\s+min_period : 1.74;} $text] \
+        [regexp -all {min_period} $plain]
+} -result {1 1 0}
+
+# A copy of the case Liberty with the clocks' min_period lines replaced
+proc period_case {name ref fb} {
+    set handle [open [case clocked_pfd.lib]]
+    set text [read $handle]
+    close $handle
+    set text [string map [list "min_period : 1.7;" $ref "min_period : 1.9;" $fb] $text]
+    set path [file join $::window_scratch $name.lib]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test clocked-read-2 {min_period of each clock pin is read in ns, also from a library in ps} -body {
+    set ps [period_case picoseconds "min_period : 1700;" "min_period : 1900;"]
+    set handle [open $ps]
+    set text [string map {{time_unit : "1ns";} {time_unit : "1ps";}} [read $handle]]
+    close $handle
+    set handle [open $ps w]
+    puts -nonewline $handle $text
+    close $handle
+    list [liberty::min_periods [case clocked_pfd.lib] vultar_pfd_1] \
+        [dict map {pin value} [liberty::min_periods $ps vultar_pfd_1] {format %.6g $value}] \
+        [liberty::min_periods [period_case none "" ""] vultar_pfd_1]
+} -result {{REF 1.7 FB 1.9} {REF 1.7 FB 1.9} {}}
+
+test clocked-read-3 {a garbled or negative min_period fails} -body {
+    list [catch {liberty::min_periods [period_case garbled "min_period : 1.7x;" "min_period : 1.9;"] vultar_pfd_1} message] \
+        [string match {*min_period of vultar_pfd_1/REF '1.7x' is not a number} $message] \
+        [catch {liberty::min_periods [period_case negative "min_period : 1.7;" "min_period : -1.9;"] vultar_pfd_1} message] \
+        [string match {*min_period of vultar_pfd_1/FB is -1.9} $message]
+} -result {1 1 1 1}
+
+test clocked-verilog-2 {RST is held for the greater min_period of the clocks, in either order} -body {
+    set first [liberty::verilog_text vultar_pfd_1 $pfd [case clocked_pfd.lib]]
+    set second [liberty::verilog_text vultar_pfd_1 $pfd [period_case swapped "min_period : 1.9;" "min_period : 1.7;"]]
+    list [regexp {reg RST = 1'b0;} $first] [regexp {parameter real RESET_WINDOW = 1.9;} $first] \
+        [regexp {parameter real RESET_WINDOW = 1.9;} $second] \
+        [regexp {always @\(posedge \(IQU & IQD\)\) begin\s+RST = 1'b1;\s+#\(RESET_WINDOW\) RST = 1'b0;\s+end} $first]
+} -result {1 1 1 1}
+
+test clocked-verilog-3 {a clock without min_period fails} -body {
+    liberty::verilog_text vultar_pfd_1 $pfd [period_case fb_only "" "min_period : 1.9;"]
+} -returnCodes error -match glob -result {liberty: the clock REF of vultar_pfd_1 has no min_period in *fb_only.lib}
+
+# The generated model in Icarus: after a pair at 10 ns, a REF edge 1.85 ns
+# later falls inside the 1.9 ns window and is lost, one 1.95 ns later counts
+test clocked-verilog-4 {the model loses a clock edge inside its window and counts one after it} -body {
+    set model [file join $window_scratch model.v]
+    set handle [open $model w]
+    puts -nonewline $handle [liberty::verilog_text vultar_pfd_1 $pfd [case clocked_pfd.lib]]
+    close $handle
+    set ends {}
+    foreach gap {1.85 1.95} {
+        set bench [file join $window_scratch bench_$gap.v]
+        set handle [open $bench w]
+        puts $handle "`timescale 1ns / 1ps
+module bench;
+    reg REF = 1'b0;
+    reg FB = 1'b0;
+    wire UP, DN;
+    vultar_pfd_1 dut (.UP(UP), .DN(DN), .REF(REF), .FB(FB));
+    initial begin
+        #10 REF = 1'b1; FB = 1'b1;
+        #0.3 REF = 1'b0; FB = 1'b0;
+        #[expr {$gap - 0.3}] REF = 1'b1;
+        #3 \$display(\"UP %b DN %b\", UP, DN);
+        \$finish;
+    end
+endmodule"
+        close $handle
+        exec iverilog -g2012 -o [file join $window_scratch bench_$gap.vvp] $bench $model
+        lappend ends [lindex [split [exec vvp -n [file join $window_scratch bench_$gap.vvp]] \n] 0]
+    }
+    set ends
+} -result {{UP 0 DN 0} {UP 1 DN 0}}
 
 cleanupTests

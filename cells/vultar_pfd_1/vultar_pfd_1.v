@@ -10,7 +10,15 @@ module vultar_pfd_1 (UP, DN, REF, FB);
 
     reg IQU = 1'b0;
     reg IQD = 1'b0;
-    wire RST = IQU & IQD;
+    reg RST = 1'b0;
+    parameter real RESET_WINDOW = 1.68;
+
+    // RST holds for the least clock period of the Liberty, in ns, after
+    // the edge that sets it, and the cell loses a clock edge inside it
+    always @(posedge (IQU & IQD)) begin
+        RST = 1'b1;
+        #(RESET_WINDOW) RST = 1'b0;
+    end
 
     always @(posedge REF or posedge RST)
         if (RST) IQU <= 1'b0;

@@ -47,6 +47,13 @@ namespace eval figures {
                 reset_ps "UP width at zero error (ps)" %.0f dead_zone_ps "UP less DN width at zero error (ps)" %.2f
                 lead_gain "Gain, REF leading by 5 ps" %.3f lag_gain "Gain, REF lagging by 5 ps" %.3f}
         }
+        pfd_window {
+            caption "Reset window of vultar_pfd_1 (bench benches/pfd_window.tcl, 300 fF on UP and DN, REF and FB through sg13g2_inv_1 and sg13g2_buf_4)"
+            columns {pair_gap_ns "Least gap, pair (ns)" %.2f fb_gap_ns "Least gap after FB (ns)" %.2f
+                window_ns "Window (ns)" %.2f max_frequency_mhz "Highest REF and FB frequency (MHz)" %.0f
+                model_window_ns "RESET_WINDOW of the model (ns)" %.2f
+                lost_edges "Edges the model counts and the cell loses" %.0f}
+        }
         supply_tdcdly {
             caption "Supply figures of vultar_tdcdly_1 (bench benches/supply.tcl, 300 fF, 10 ohm in each supply lead, worst of the grid's input transitions)"
             columns one_output

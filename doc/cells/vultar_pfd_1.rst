@@ -171,8 +171,9 @@ heavier load there delays the reset, because the NAND2 waits for both
 outputs, and the tables do not hold that. The energy of each clock's fall is
 that pin's own ``fall_power``. The Verilog model has an ``always`` block
 per register with ``posedge RST`` as its clear, and one specify path per
-arc. The reset pulse and the pulse widths are held by the dead-zone bench
-below.
+arc. RST is a register of the model, held for the reset window after the
+pair (see Reset window below). The reset pulse and the pulse widths are held
+by the dead-zone bench below.
 
 Timing and supply current
 -------------------------
@@ -199,6 +200,54 @@ least half the error. The stretch row ``pfd_dead_zone`` prints the width
 difference at zero error.
 
 .. include:: vultar_pfd_1_dead_zone.rst
+
+Reset window
+------------
+
+Once the edge that completes a pair has risen, the reset holds both
+registers until UP and DN have fallen and the delay chain has let go. A REF
+or FB edge inside that window finds its master latch held and is lost.
+
+The Liberty gives the window of each clock as ``min_period`` at the typical
+and slow corners. It is the least period at which both clocks rising
+together, falling half a period later and the clock rising again one period
+after the pair still sets its register, with 300 fF on UP and DN. The
+characteriser finds it by halving a bracket at input transitions of 10 and
+176.8 ps, takes the greater and adds 5%, because the clock's own driver
+moves the window by some 20 ps. OpenSTA reports a REF or FB clock faster
+than that with ``report_check_types -min_period``.
+
+The Verilog model holds RST for ``RESET_WINDOW`` ns after the pair, the
+greater ``min_period`` of the typical Liberty, and loses a clock edge inside
+it as the cell does. A simulation at the slow corner sets the parameter to
+the slow Liberty's ``min_period``.
+
+``benches/pfd_window.tcl`` runs two sequences on the extracted netlist, with
+REF and FB each driven through a sg13g2_inv_1 and a sg13g2_buf_4 (edges of
+about 30 ps) and 300 fF on UP and DN, after a first pair that clears the
+power-up state.
+
+* pair: REF and FB rise together and fall 0.3 ns later, and REF rises again
+  a gap after the pair.
+* fb: REF rises and sets UP, FB rises 2 ns later and completes the pair, and
+  REF rises again a gap after that FB edge.
+
+Each sequence runs at fixed gaps (0.6 ns for the pair, 0.3, 0.8, 1.5 and
+2.5 ns after FB) and at the gaps of a search for the least gap at which the
+cell takes the edge, to 20 ps. The same edges run on the model in Icarus,
+with ``RESET_WINDOW`` from the corner's Liberty at the typical and slow
+corners and the model's own value at the fast corner, which has no Liberty.
+The row ``pfd_window_lost`` holds the number of edges that the model counts
+and the cell loses to zero, and ``pfd_window_model`` holds the model's least
+gap to at least the cell's in both sequences, at every corner.
+
+The table gives the least gap of each sequence, the window as the greater of
+the two, and the highest REF and FB frequency that follows from it, with REF
+and FB in phase. With a phase error e between REF and FB, the next edge must
+come a window after the later edge of the pair, so the period must be at
+least the window plus e.
+
+.. include:: vultar_pfd_1_window.rst
 
 Supply noise
 ------------

@@ -65,11 +65,13 @@ library (clocked_case) {
     pin (REF) {
       direction : "input";
       clock : true;
+      min_period : 1.7;
       capacitance : 0.005;
     }
     pin (FB) {
       direction : "input";
       clock : true;
+      min_period : 1.9;
       capacitance : 0.005;
     }
   }

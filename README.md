@@ -55,7 +55,11 @@ run starts with every register empty (`.ic` on its latch nets), sets the
 registers of the side inputs that are high, then raises the clock with the
 transition under test. The Liberty holds an `ff` group per register, cleared
 by the internal pin `RST` (`IQU & IQD`), a `rising_edge` arc from each clock
-and the clock's own energy on its fall. An input that switches no output
+and the clock's own energy on its fall. Each clock pin carries `min_period`,
+the least period at which its edge still counts after a pair, found by
+halving a bracket with 300 fF on both outputs, and the Verilog model holds
+`RST` for that time (`RESET_WINDOW`) after the pair, as the cell's reset
+does. An input that switches no output
 (the code inputs of `vultar_dcodly_1`) gets its capacitance and its own
 energy from a run of its edges in every state of the other inputs.
 
