@@ -625,4 +625,36 @@ endmodule"
     set ends
 } -result {{UP 0 DN 0} {UP 1 DN 0}}
 
+# OpenSTA's check of the built Liberty: REF and FB clocks 10 ps under the
+# lesser min_period are reported, 10 ps over the greater are not
+proc sta_violators {liberty period} {
+    set folder [file join $::window_scratch sta_$period]
+    file mkdir $folder
+    set handle [open [file join $folder top.v] w]
+    puts $handle "module top (ref_clock, fb_clock, up, dn);
+    input ref_clock, fb_clock;
+    output up, dn;
+    vultar_pfd_1 pfd (.REF(ref_clock), .FB(fb_clock), .UP(up), .DN(dn));
+endmodule"
+    close $handle
+    set handle [open [file join $folder run.tcl] w]
+    puts $handle "read_liberty $liberty
+read_verilog [file join $folder top.v]
+link_design top
+create_clock -name reference -period $period \[get_ports ref_clock\]
+create_clock -name feedback -period $period \[get_ports fb_clock\]
+report_check_types -min_period -violators"
+    close $handle
+    set output [exec sta -no_init -exit [file join $folder run.tcl] 2>@1]
+    return [lsort [regexp -all -inline {pfd/\w+(?=\s+[0-9.]+\s+[0-9.]+\s+-[0-9.]+ \(VIOLATED\))} $output]]
+}
+
+test clocked-sta-1 {OpenSTA reports REF and FB clocks just under the built min_period, and none just over} -body {
+    set liberty [file join $root build lib vultar_typ_1p20V_25C.lib]
+    set periods [liberty::min_periods $liberty vultar_pfd_1]
+    set least [tcl::mathfunc::min {*}[dict values $periods]]
+    set greatest [tcl::mathfunc::max {*}[dict values $periods]]
+    list [dict keys $periods] [sta_violators $liberty [expr {$least - 0.01}]] [sta_violators $liberty [expr {$greatest + 0.01}]]
+} -result {{REF FB} {pfd/FB pfd/REF} {}}
+
 cleanupTests
