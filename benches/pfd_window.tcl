@@ -508,42 +508,11 @@ proc window::model_window {path} {
     if {![file exists $path]} {
         return 0
     }
-    if {[catch {
-        set handle [open $path]
-        set text [liberty::reader::clean [read $handle]]
-        close $handle
-        set top [liberty::reader::parse $path $text $cell]
-        set libraries [liberty::reader::find $top group library]
-        if {[llength $libraries] != 1} {
-            fail "$path holds [llength $libraries] library groups, not one"
-        }
-        set library [lindex $libraries 0]
-        set scale [lindex [liberty::reader::units $path $text $library] 0]
-        set groups [liberty::reader::find [dict get $library body] group cell]
-        if {[llength $groups] != 1} {
-            fail "$path has cell $cell [llength $groups] times, not once"
-        }
-        set periods {}
-        foreach pin [liberty::reader::find [dict get [lindex $groups 0] body] group pin] {
-            foreach name [dict get $pin args] {
-                if {$name ni {REF FB}} {
-                    continue
-                }
-                foreach statement [liberty::reader::find [dict get $pin body] simple min_period] {
-                    set value [liberty::reader::number $path $text [dict get $statement at] \
-                        "min_period of $cell/$name" [dict get $statement value]]
-                    if {$value <= 0} {
-                        fail "$path line [liberty::reader::line $text [dict get $statement at]]:\
-                            min_period of $cell/$name is $value"
-                    }
-                    lappend periods [expr {$value * $scale}]
-                }
-            }
-        }
-    } message]} {
-        fail [regsub {^liberty: } $message {}]
+    if {[catch {liberty::min_periods $path $cell} periods]} {
+        fail [regsub {^liberty: } $periods {}]
     }
-    return [expr {[llength $periods] ? [tcl::mathfunc::max {*}$periods] : 0}]
+    set found [dict values [dict filter $periods key REF FB]]
+    return [expr {[llength $found] ? [tcl::mathfunc::max {*}$found] : 0}]
 }
 
 # MAIN

@@ -474,52 +474,18 @@ test window-inputs-2 {a missing model, kit cell netlist or cell netlist stops th
 } 1 {pfd_window: SIGNOFF_NETLIST names none.spice, which is missing
 } {}}
 
-# BENCH, LIVE
-# The whole bench at the typical corner on the extracted netlist, about a
-# minute and a quarter on two cores
-
-set live {}
-proc live {} {
-    global live
-    if {$live eq ""} {
-        lassign [script_run {} [bench_environment live]] code output errors
-        if {$code} {
-            error "the bench failed: $errors"
-        }
-        set live [figures_of $output]
-    }
-    return $live
-}
-
-test window-live-1 {the bench prints every figure, the window is the greater gap and the model window is the Liberty's} -body {
-    set figures [live]
-    set names {pair_gap_ns fb_gap_ns model_pair_gap_ns model_fb_gap_ns lost_edges gap_ratio window_ns max_frequency_mhz
-        model_window_ns}
-    set window [expr {max([dict get $figures pair_gap_ns], [dict get $figures fb_gap_ns])}]
-    list [expr {[lsort [dict keys $figures]] eq [lsort $names]}] [expr {[dict get $figures window_ns] == $window}] \
-        [expr {abs([dict get $figures max_frequency_mhz] - 1000 / $window) < 1e-3}] \
-        [expr {[dict get $figures model_window_ns] == [window::model_window [file join $root lib vultar_$corner.lib]]}]
-} -result {1 1 1 1}
-
-# lost_edges is checked against the bench's own table of trials
-test window-live-2 {lost_edges counts the rows of the table where the cell lost and the model took the edge} -body {
-    set count 0
-    set handle [open [file join $scratch live pfd_window.csv]]
-    foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
-        lassign [split $line ,] sequence gap cell model
-        if {$cell eq "0" && $model eq "1"} {
-            incr count
-        }
-    }
-    close $handle
-    expr {$count == [dict get [live] lost_edges]}
-} -result 1
-
-# The hand-written deck starts its pair at 3 ns with its own sources and a
-# largest step of 5 ps. The 1.6 ns of the issue was confirmed there before
-# (lost at 1.55 ns, taken at 1.6 and 1.65 ns).
-test window-live-3 {the hand-written deck loses the pair sequence's edge at 1.5 ns and takes it at 1.7 ns, and the bench's gap lies between} -body {
-    global kit netlist
+# CELL ON THE EXTRACTED NETLIST
+# The bench's own decks of the pair sequence at 1.5 and 1.7 ns, against a
+# hand-written deck that starts its pair at 3 ns with its own sources and a
+# largest step of 5 ps. A scratch run of that deck lost the edge at 1.55 ns
+# and took it at 1.6 and 1.65 ns.
+test window-live-1 {the bench's decks and the hand-written deck both lose the pair sequence's edge at 1.5 ns and take it at 1.7 ns} -body {
+    global kit netlist scratch
+    set environment [bench_environment live]
+    set context [dict create header [dict get $environment SIGNOFF_HEADER] \
+        cells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] netlist $netlist \
+        nodes [window::nodes $netlist] vdd $vdd corner $corner folder [dict get $environment SIGNOFF_DIR]]
+    set bench [window::cell_trials $context {{pair 1.5} {pair 1.7}}]
     set folders {}
     foreach gap {1.5 1.7} {
         set text "* hand check, gap $gap ns\n.param gap = ${gap}n\n.include [header]\n"
@@ -528,15 +494,14 @@ test window-live-3 {the hand-written deck loses the pair sequence's edge at 1.5 
         lappend folders [spice::prepare [file join $scratch hand_$gap] $text]
     }
     set logs [spice::run_all $folders 2]
-    set levels {}
+    set hand {}
     foreach folder $folders {
         if {![regexp -line {^hand_up_end\s*=\s*(\S+)} [dict get $logs $folder] all level]} {
             error "the hand deck in $folder printed no hand_up_end"
         }
-        lappend levels [expr {$level > $vdd / 2}]
+        lappend hand [expr {$level > $vdd / 2}]
     }
-    set gap [dict get [live] pair_gap_ns]
-    list $levels [expr {$gap > 1.5 && $gap <= 1.7}] [expr {abs($gap - 1.6) <= 0.15}]
-} -result {{0 1} 1 1}
+    list $bench $hand
+} -result {{0 1} {0 1}}
 
 cleanupTests

@@ -51,7 +51,7 @@ namespace eval figures {
             caption "Reset window of vultar_pfd_1 (bench benches/pfd_window.tcl, 300 fF on UP and DN, REF and FB through sg13g2_inv_1 and sg13g2_buf_4)"
             columns {pair_gap_ns "Least gap, pair (ns)" %.2f fb_gap_ns "Least gap after FB (ns)" %.2f
                 window_ns "Window (ns)" %.2f max_frequency_mhz "Highest REF and FB frequency (MHz)" %.0f
-                model_window_ns "RESET_WINDOW of the model (ns)" %.2f
+                model_pair_gap_ns "Least gap the model counts, pair (ns)" %.2f
                 lost_edges "Edges the model counts and the cell loses" %.0f}
         }
         supply_tdcdly {

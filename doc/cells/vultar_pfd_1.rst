@@ -249,6 +249,11 @@ least the window plus e.
 
 .. include:: vultar_pfd_1_window.rst
 
+The Liberty's ``min_period`` is 1.68 ns at the typical corner and 2.73 ns at
+the slow corner (595 and 366 MHz), about 5% over the window in the table. At
+the fast corner the model keeps the typical value, 1.64 times the cell's
+window, so a simulation there loses some edges that the cell would take.
+
 Supply noise
 ------------
 

@@ -95,8 +95,8 @@ finds nothing.
 | KLayout with the kit's SG13_dev PCells | the npn13G2 and rppd PCell GDS (`layout/npn13g2.py`, `layout/rppd.py`) |
 | ngspice 45 | characterisation (`char/`), benches (`benches/`) and studies |
 | OpenROAD | the pin-access check (`lef/pin_access.tcl`, every signal pin at the 7 x 8 track phases of a vultar_dh row, in R0 and MX) and the scratch block of `study/pins/` |
-| OpenSTA 3.1.0 (`sta`) | the path bench's post script (`benches/dcodly_path.tcl`), which times the path with the kit's Liberty and ours |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the Verilog model of vultar_pfd_1 in the reset-window bench (`benches/pfd_window.tcl`) |
+| OpenSTA 3.1.0 (`sta`) | the path bench's post script (`benches/dcodly_path.tcl`), which times the path with the kit's Liberty and ours, and the test of vultar_pfd_1's min_period in `tests/clocked.test` |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the Verilog model of vultar_pfd_1 in the reset-window bench (`benches/pfd_window.tcl`) and in `tests/clocked.test` |
 | gnuplot (Debian's gnuplot-nox) | datasheet plots (`make datasheets`, `make drive`) and their tests |
 | tclsh 8.6 with tcltest | the project's tests (`tests/`) |
 
@@ -130,7 +130,7 @@ and requires a check or one of our tests to fail.
 | `lef/` | the LEF writer, with each signal pin's antenna areas as Magic measures them, the LEF checks, the pin-access check and the committed `vultar.lef` |
 | `char/` | corner table, ngspice runner, characteriser (`char.tcl`, clocked cells and still inputs in `clocked.tcl`), Liberty, CSV and Verilog writer (`liberty.tcl`), Liberty reader, the library's cells (`cells.tcl`) |
 | `lib/` | committed Liberty of the typical and slow corners |
-| `benches/` | ngspice decks that sign-off runs over the corners, the supply bench (`supply.tcl`), which runs each cell through 10 ohm supply leads, and the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16, and two benches of vultar_dcodly_1 against its Liberty: `dcodly_history.tcl` re-simulates grid points of its fall from a settled stage and, at the light loads, from a running one, and `dcodly_path.sp` times a path of vultar stages in ngspice and in OpenSTA (`dcodly_path.tcl`), and `pfd_window.tcl`, which finds the least gap after a completed pair at which vultar_pfd_1 takes a REF edge and compares its Verilog model in Icarus |
+| `benches/` | ngspice decks that sign-off runs over the corners, and benches in Tcl. `supply.tcl` runs each cell through 10 ohm supply leads, the bipolar cells beside sg13g2_buf_8 and sg13g2_buf_16. `dcodly_history.tcl` re-simulates grid points of the fall of vultar_dcodly_1 from a settled stage and, at the light loads, from a running one, and `dcodly_path.sp` times a path of vultar stages in ngspice and in OpenSTA (`dcodly_path.tcl`). `pfd_window.tcl` finds the least gap after a completed pair at which vultar_pfd_1 takes a REF edge, and runs the same edges on its Verilog model in Icarus |
 | `study/review/` | decks and driver of the runs behind the second review of the plan (`tclsh study/review/run.tcl`) |
 | `study/pins/` | a scratch block of every vultar cell among kit cells, placed and routed in OpenROAD (`openroad -exit -no_init study/pins/block.tcl`) |
 | `signoff/` | `vultar.toml`, `vultar.limits.toml`, `pending` |
