@@ -209,12 +209,9 @@ proc window::testbench {sequence gap window} {
 # RECORDS
 
 proc window::read_text {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
+    if {[catch {char::read_text $path} text]} {
+        fail [regsub {^char: } $text {}]
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
