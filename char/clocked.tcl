@@ -615,7 +615,7 @@ proc char::window_search {folder_root setups load} {
                         continue
                     }
                     foreach period $periods {
-                        set name window_[corners::short $corner]_${clock}_[llength $runs]
+                        set name window_[corners::short $corner]_${clock}_${round}_[llength $runs]
                         lappend batches [list $name [window_deck [dict get $setups $corner] $clock $transition $period $load]]
                         lappend runs [list $name $corner $clock $transition $period]
                     }
