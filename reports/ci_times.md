@@ -6,11 +6,11 @@ The whole CI run is held to 50 minutes.
 
 | Step | Budget (min) | Measured (min) |
 |---|---|---|
-| layouts, LEF, extraction of all cells | 4 | 0.30 (within) |
-| characterisation at two corners | 12 | 18.53 (OVER) |
+| layouts, LEF, extraction of all cells | 4 | 0.19 (within) |
+| characterisation at two corners | 12 | 16.46 (OVER) |
 | routed block | 5 | not run yet |
-| own tests and benches | 4 | 8.15 (OVER) |
-| signoff run of the library, with faults | 20 | 38.35 (OVER) |
+| own tests and benches | 4 | 10.09 (OVER) |
+| signoff run of the library, with faults | 20 | 42.84 (OVER) |
 | signoff run of the ring oscillators | 5 | not run yet |
 
-Total of the measured steps: 65.32 min.
+Total of the measured steps: 69.58 min.
